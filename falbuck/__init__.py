@@ -1,0 +1,1 @@
+"""Python side of the falbuck regulator: production trim, bench drivers and waveform measurements."""

@@ -1,0 +1,13 @@
+* reg_core: the regulation core, drawn as one layout
+
+.subckt reg_core VSTOR VSS VOUT TRIM3 TRIM2 TRIM1 TRIM0 VREF EN BIAS_OK
+xbias VSTOR VSS IPTAT ICOMP BIAS_OK bias_gen
+xref VSTOR VSS IPTAT TRIM3 TRIM2 TRIM1 TRIM0 VREF vref
+xdiv VOUT FB VSS fb_divider
+xcomp VSTOR VSS ICOMP FB VREF EN fb_comp
+
+* wire loads
+Cw_iptat IPTAT VSS 10f
+Cw_icomp ICOMP VSS 10f
+Cw_fb FB VSS 15f
+.ends reg_core
