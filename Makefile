@@ -29,3 +29,34 @@ test: unit signoff
 
 clean:
 	rm -rf build
+
+# Review runs, recorded in doc/design_review.rst (outside CI)
+SIM := signoff sim signoff/falbuck.toml
+.PHONY: review review-burst-ends review-powerup review-switch review-load
+review: review-burst-ends review-powerup review-switch review-load
+
+review-burst-ends: netlists
+	@mkdir -p build/review
+	$(SIM) burst_ends --corner tt 2>&1 | tee build/review/burst_ends.log
+
+review-powerup: netlists
+	@mkdir -p build/review
+	$(SIM) powerup_latches --corner tt 2>&1 | tee build/review/powerup_latches.log
+
+review-switch: netlists
+	@mkdir -p build/review
+	$(SIM) switch_block_ron --corner tt,slow_cold,fast_hot --at vdd=2.5 2>&1 | tee build/review/switch_block_ron.log
+
+review-load: netlists
+	@mkdir -p build/review
+	$(SIM) valley_bb_0p5 --corner tt 2>&1 | tee build/review/valley_bb_0p5.log
+
+# CPU seconds of each sign-off bench at tt, one run each, for the table in benches/README.md
+BENCHES ?= iq psrr startup hyst vref valley_bb valley_buck mode_sweep start_empty logic_block_sequence
+.PHONY: cpu
+cpu: netlists
+	@mkdir -p build/cpu
+	@for bench in $(BENCHES); do \
+	    /usr/bin/time -f "$$bench %U %S" -o build/cpu/$$bench.time $(SIM) $$bench --corner tt --samples 0 -j 1 > build/cpu/$$bench.log 2>&1; \
+	    cat build/cpu/$$bench.time; \
+	done

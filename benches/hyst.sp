@@ -21,19 +21,22 @@ rtrim0 trimsrc0 trim0 10k
 voutsrc voutsrc 0 pwl(0 1.56 0.2m 1.56 3.4m 1.48 3.6m 1.48 6.8m 1.56 7.0m 1.56 7.8m 1.48 8.0m 1.48)
 rout voutsrc vout 20m
 
-.save v(xdut.fb) v(xdut.vref) v(en) v(vstor)
+.save v(xdut.fb) v(vref) v(en) v(vstor)
 .tran 1u 8m 0 2u
 
 .control
 run
 let half = v(vstor)[0] / 2
 meas tran t_low_trip when v(en)=$&half rise=1
-meas tran fb_low find v(xdut.fb) when v(en)=$&half rise=1
 meas tran t_high_trip when v(en)=$&half fall=1
-meas tran fb_high find v(xdut.fb) when v(en)=$&half fall=1
-meas tran vref_at_low find v(xdut.vref) when v(en)=$&half rise=1
+* FB is read 2 us before each EN edge, because the edge itself kicks FB through the input pair
+let before_low = t_low_trip - 2u
+let before_high = t_high_trip - 2u
+meas tran fb_low find v(xdut.fb) at=$&before_low
+meas tran fb_high find v(xdut.fb) at=$&before_high
+meas tran vref_at_low find v(vref) at=$&before_low
 meas tran en_start find v(en) at=0.1m
-meas tran t_cross when v(xdut.fb)=v(xdut.vref) fall=1 from=7.0m
+meas tran t_cross when v(xdut.fb)=v(vref) fall=1 from=7.0m
 meas tran t_en_ramp when v(en)=$&half rise=2
 * both trips in order, EN low at the start, and the delay ramp crossing VREF before EN answers
 if en_start lt 0.5 & t_low_trip lt t_high_trip & t_high_trip lt 7m & t_en_ramp gt t_cross

@@ -1,14 +1,18 @@
-* psrr: VREF under a 200 mV, 1 MHz square on VSTOR, against a quiet macro
-.include ../spice/external_parts.spice
-.include ../spice/falbuck.spice
+* psrr: VREF under a 200 mV, 1 MHz square on VSTOR, against its quiet value
+.include ../spice/reg_core.spice
 
-* quiet and rippled macros, both idle with the output above the upper trip
-xquiet vinq lx1q lx2q vout vstorq 0 trim3 trim2 trim1 trim0 falbuck
-xrippled vinr lx1r lx2r vout vstorr 0 trim3 trim2 trim1 trim0 falbuck
+* the core rests with the output above the upper trip; EN drives the control logic, held idle
+xdut vstor 0 vout trim3 trim2 trim1 trim0 vref en bias_ok reg_core
+xlogic vstor 0 en 0 0 0 0 run mode on onbb ctrl_logic
 
-vstorq vstorq 0 {vdd}
-vripple ripsrc 0 pulse({vdd - 0.1} {vdd + 0.1} 0 10n 10n 490n 1u)
-rripple ripsrc vstorr 1
+* VREF also reaches the oscillator's buffer input, about 30 fF of wire and gate
+cvref vref 0 30f
+
+* The square starts from its mean, so the operating point is the quiet run at {vdd}
+* and the rippled run sees no supply step at t = 0.
+vripple ripsrc 0 pwl(0 {vdd} 5n {vdd + 0.1} 495n {vdd + 0.1} 505n {vdd - 0.1} 995n {vdd - 0.1} 1005n {vdd + 0.1}) r=5n
+rripple ripsrc vstor 1
+vhold vout 0 1.60
 
 * mid trim code 1000
 vtrim3 trimsrc3 0 {vdd}
@@ -20,34 +24,20 @@ rtrim1 trimsrc1 trim1 10k
 vtrim0 trimsrc0 0 0
 rtrim0 trimsrc0 trim0 10k
 
-vinsrc vinsrc 0 0.6
-xsrcq vinsrc vinq ext_source
-xlq lx1q lx2q ext_inductor
-xd1q 0 lx1q ext_schottky
-xd2q lx2q vout ext_schottky
-xsrcr vinsrc vinr ext_source
-xlr lx1r lx2r ext_inductor
-xd1r 0 lx1r ext_schottky
-xd2r lx2r vout ext_schottky
-vhold vout 0 1.60
-
-* five time constants of the slowest filter, from a settled start
-.save v(xquiet.vref) v(xrippled.vref) v(xrippled.phi) v(xquiet.phi)
+* five time constants of the slowest filter
+.save v(vref) v(en)
 .tran 10n 1.6m 0 50n
 
 .control
 run
-meas tran vref_quiet avg v(xquiet.vref) from=0 to=10u
-meas tran vref_end avg v(xquiet.vref) from=1.5m to=1.6m
-meas tran phi_max max v(xrippled.phi) from=0 to=1.6m
-let difference = abs(v(xrippled.vref) - v(xquiet.vref))
-let peak_mv = vecmax(difference) * 1e3
-* a macro that switched, or a quiet VREF that moved, makes the comparison void
-if phi_max lt 0.5 & abs(vref_end - vref_quiet) lt 0.5m
-  let vref_disturbance_mv = peak_mv
+let quiet = v(vref)[0]
+meas tran en_max max v(en) from=0 to=1.6m
+let vref_disturbance_mv = vecmax(abs(v(vref) - quiet)) * 1e3
+* a comparator that tripped voids the comparison
+if en_max lt 0.5 & quiet gt 1.1 & quiet lt 1.3
   print vref_disturbance_mv
 else
-  echo "psrr: the macro switched or the quiet VREF was not settled"
+  echo "psrr: EN rose, or VREF was not at its operating point"
 end
 .endc
 .end

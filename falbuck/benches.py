@@ -33,6 +33,21 @@ xd2 lx2 vout ext_schottky
 """
 
 
+def precharged_output(volts, release_us=1):
+    """The output capacitor, charged from a bench supply through a relay that opens after release_us.
+
+    ngspice's operating point fails with .ic on the output and a load, and then starts from an
+    empty output, so the bench holds the output with a real source through the operating point.
+    """
+    return "\n".join([
+        "xc vout 0 ext_cout",
+        f"vprecharge prechargesrc 0 {volts}",
+        "sprecharge prechargesrc vout relay 0 precharge_relay",
+        f"vrelay relay 0 pwl(0 1 {release_us}u 1 {release_us + 0.1}u 0)",
+        ".model precharge_relay sw(vt=0.5 vh=0.1 ron=1m roff=1e15)",
+    ])
+
+
 def trim_sources(code, high):
     """TRIM[3:0] at VSTOR levels through 10 kohm, as a register output would drive them."""
     lines = []
@@ -40,6 +55,11 @@ def trim_sources(code, high):
         lines.append(f"vtrim{index} trimsrc{index} 0 {high if level else 0}")
         lines.append(f"rtrim{index} trimsrc{index} trim{index} 10k")
     return "\n".join(lines)
+
+
+def trim_ties(code):
+    """TRIM[3:0] tied through 10 kohm to VSTOR or VSS, so they follow the rail as it comes up."""
+    return "\n".join(f"rtrim{index} {'vstor' if level else '0'} trim{index} 10k" for index, level in zip((3, 2, 1, 0), trim.bits(code)))
 
 
 def settled_vref(environment, name, vstor, code, temp, vin=0.6):
@@ -59,6 +79,7 @@ def settled_vref(environment, name, vstor, code, temp, vin=0.6):
         ".endc",
     ])
     log = sim.run(environment, name, sim.deck(environment, name, body, temp))
+    sim.require_operating_point(log, name)
     values = result_line(log, name)
     if sim.analysis_temperature(log) != (environment.temp if temp is None else temp):
         raise SimulationError(f"{name} ran at the wrong temperature")
@@ -107,9 +128,8 @@ def valley_bench(environment, vin, buck):
         DUT, POWER_STAGE, trim_sources(code, environment.vdd),
         f"vstor vstor 0 {environment.vdd}",
         f"vinsrc vinsrc 0 {vin}",
-        "xc vout 0 ext_cout",
+        precharged_output(PRECHARGE_V),
         f"iload vout 0 {LOAD_A}",
-        f".ic v(vout)={PRECHARGE_V} v(xc.m)={PRECHARGE_V}",
         ".control",
         "save v(vout) v(xdut.en) v(xdut.phi) v(xdut.gb) v(xdut.vref)",
         f"stop when v(xdut.en) > {half}",
@@ -123,7 +143,7 @@ def valley_bench(environment, vin, buck):
         "wrdata valley.dat v(vout) v(xdut.en) v(xdut.phi) v(xdut.gb) v(xdut.vref)",
         ".endc",
     ])
-    sim.run(environment, "valley", sim.deck(environment, "valley", body))
+    sim.require_operating_point(sim.run(environment, "valley", sim.deck(environment, "valley", body)), "valley")
     names = ["time", "v(vout)", "v(xdut.en)", "v(xdut.phi)", "v(xdut.gb)", "v(xdut.vref)"]
     table = sim.read_table(environment.folder / "valley.dat", names)
     time = table["time"]
@@ -139,6 +159,149 @@ def valley_bench(environment, vin, buck):
     print(f"valley_v = {result['valley_v']:.6f}")
 
 
+def mode_sweep_bench(environment, levels=(2.10, 2.35, 2.10), edge_us=2, delay_us=20):
+    """One burst at each input level. VIN moves between bursts, 20 us after EN falls, with a 2 us edge."""
+    code = production_trim(environment)
+    half = environment.vdd / 2
+    control = ["save v(vout) v(xdut.en) v(xdut.phi) v(xdut.gb) v(vin)",
+               f"stop when v(xdut.en) > {half}",
+               "tran 1u 4m 0 1u"]
+    corners = [0, levels[0]]
+    for index, level in enumerate(levels):
+        control += ["delete all", f"stop when v(xdut.en) < {half}", "resume"]
+        if index + 1 < len(levels):
+            control += [f"let step{index} = time[length(time) - 1] + {delay_us}u",
+                        f"let edge{index} = step{index} + {edge_us}u"]
+            corners += [f"$&step{index}", level, f"$&edge{index}", levels[index + 1]]
+            control += ["alter @vinsrc[pwl] = [ " + " ".join(map(str, corners + [1, levels[index + 1]])) + " ]",
+                        "delete all", f"stop when v(xdut.en) > {half}", "resume"]
+    control += [f"let finish = time[length(time) - 1] + {delay_us}u", "delete all", "stop when time > $&finish", "resume",
+                "set wr_singlescale", "set wr_vecnames",
+                "wrdata sweep.dat v(vout) v(xdut.en) v(xdut.phi) v(xdut.gb) v(vin)"]
+    body = "\n".join([
+        DUT, POWER_STAGE, trim_sources(code, environment.vdd),
+        f"vstor vstor 0 {environment.vdd}",
+        f"vinsrc vinsrc 0 pwl(0 {levels[0]} 1 {levels[0]})",
+        precharged_output(PRECHARGE_V),
+        f"iload vout 0 {LOAD_A}",
+        ".control", *control, ".endc",
+    ])
+    sim.require_operating_point(sim.run(environment, "sweep", sim.deck(environment, "sweep", body)), "sweep")
+    names = ["time", "v(vout)", "v(xdut.en)", "v(xdut.phi)", "v(xdut.gb)", "v(vin)"]
+    table = sim.read_table(environment.folder / "sweep.dat", names)
+    valleys, modes = waveform.mode_sweep(table["time"], table["v(vout)"], table["v(xdut.en)"], table["v(xdut.phi)"],
+                                         table["v(xdut.gb)"], table["v(vin)"], environment.vdd, levels)
+    for level, mode, value in zip(levels, modes, valleys):
+        print(f"* burst at {level} V in, {mode}: valley {value:.6f} V")
+        print(f"valley_v = {value:.6f}")
+
+
+def start_empty_bench(environment, vin=0.6, window_us=200):
+    """VSTOR ramps up with the output at 0 V and a 1.5 kohm load. The configuration register
+    is not valid yet at power-up, so the macro starts at the default code 1000."""
+    half = environment.vdd / 2
+    body = "\n".join([
+        DUT, POWER_STAGE, trim_ties(trim.MEASURED_CODE),
+        f"vstorsrc vstorsrc 0 pwl(0 0 100u {environment.vdd})",
+        "rstor vstorsrc vstor 1",
+        f"vinsrc vinsrc 0 {vin}",
+        "xc vout 0 ext_cout",
+        "rload vout 0 1.5k",
+        ".ic v(vout)=0 v(xc.m)=0",
+        ".control",
+        "save v(vout) v(xdut.bias_ok) v(xdut.phi)",
+        f"stop when v(xdut.bias_ok) > {half}",
+        "tran 1u 5m 0 1u uic",
+        f"let finish = time[length(time) - 1] + {window_us}u",
+        "delete all",
+        "stop when time > $&finish",
+        "resume",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata empty.dat v(vout) v(xdut.bias_ok) v(xdut.phi)",
+        ".endc",
+    ])
+    sim.run(environment, "empty", sim.deck(environment, "empty", body))
+    names = ["time", "v(vout)", "v(xdut.bias_ok)", "v(xdut.phi)"]
+    table = sim.read_table(environment.folder / "empty.dat", names)
+    result = waveform.start_from_empty(table["time"], table["v(vout)"], table["v(xdut.bias_ok)"], table["v(xdut.phi)"],
+                                       environment.vdd)
+    for key, value in result.items():
+        print(f"{key} = {value:.6g}")
+
+
+def burst_end_bench(environment, vin=2.1, load_a=5e-3, stop_us=1200):
+    """Many burst ends at a heavy load, so EN falls at every phase of the cycle. Mid code 1000."""
+    body = "\n".join([
+        DUT, POWER_STAGE, trim_sources(trim.MEASURED_CODE, environment.vdd),
+        f"vstor vstor 0 {environment.vdd}",
+        f"vinsrc vinsrc 0 {vin}",
+        precharged_output(PRECHARGE_V),
+        f"iload vout 0 {load_a}",
+        ".control",
+        "save v(xdut.en) v(xdut.phi) v(xdut.run)",
+        f"tran 1u {stop_us}u 0 1u",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata ends.dat v(xdut.en) v(xdut.phi) v(xdut.run)",
+        ".endc",
+    ])
+    sim.require_operating_point(sim.run(environment, "ends", sim.deck(environment, "ends", body)), "ends")
+    names = ["time", "v(xdut.en)", "v(xdut.phi)", "v(xdut.run)"]
+    table = sim.read_table(environment.folder / "ends.dat", names)
+    result = waveform.burst_ends(table["time"], table["v(xdut.en)"], table["v(xdut.phi)"], table["v(xdut.run)"], environment.vdd)
+    if not result["en_fall_in_on_time"]:
+        raise MeasurementError(f"EN fell inside an on-time at none of {result['ends']} burst ends, so the case was not run")
+    for key, value in result.items():
+        print(f"{key} = {value:.6g}")
+
+
+# Latch nodes in the state that would turn switches on: RUN set, the oscillator in an on-time,
+# the limit clear and the mode latch in buck-boost (both switches driven)
+LATCHES_ON = {"xdut.run": 1, "xdut.xlogic.runb": 0, "xdut.xlogic.lim": 0, "xdut.xlogic.limb": 1,
+              "xdut.mode": 0, "xdut.xlogic.modeb": 1, "xdut.xlogic.started": 1, "xdut.xlogic.startedb": 0,
+              "xdut.xosc.q": 1, "xdut.xosc.qb": 0}
+
+
+def powerup_latch_bench(environment, start_v=1.5, vin=0.6):
+    """VSTOR starts at 1.5 V with every latch forced on, then ramps to the corner's supply in 100 us."""
+    half = environment.vdd / 2
+    forced = " ".join(f"v({node})={start_v * level}" for node, level in LATCHES_ON.items())
+    body = "\n".join([
+        DUT, POWER_STAGE, trim_ties(trim.MEASURED_CODE),
+        f"vstorsrc vstorsrc 0 pwl(0 {start_v} 100u {environment.vdd})",
+        "rstor vstorsrc vstor 1",
+        f"vinsrc vinsrc 0 {vin}",
+        "xc vout 0 ext_cout",
+        "rload vout 0 1.5k",
+        f".ic {forced} v(vout)=1.6 v(xc.m)=1.6",
+        ".control",
+        "save v(xdut.bias_ok) v(xdut.gb) v(xdut.gtn) v(xdut.gtp) v(vstor) v(vin) i(vinsrc) v(xdut.run)",
+        f"stop when v(xdut.bias_ok) > {half}",
+        "tran 10n 5m 0 100n uic",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata powerup.dat v(xdut.bias_ok) v(xdut.gb) v(xdut.gtn) v(xdut.gtp) v(vstor) v(vin) i(vinsrc) v(xdut.run)",
+        ".endc",
+    ])
+    sim.run(environment, "powerup", sim.deck(environment, "powerup", body))
+    names = ["time", "v(xdut.bias_ok)", "v(xdut.gb)", "v(xdut.gtn)", "v(xdut.gtp)", "v(vstor)", "v(vin)", "i(vinsrc)", "v(xdut.run)"]
+    table = sim.read_table(environment.folder / "powerup.dat", names)
+    time = table["time"]
+    ready = waveform.crossings(time, table["v(xdut.bias_ok)"], half, "rise")
+    if not len(ready):
+        raise MeasurementError("BIAS_OK never rose")
+    before = time < ready[0]
+    if table["v(xdut.run)"][0] < 0.9 * start_v:
+        raise MeasurementError("RUN did not start forced high, so the case was not run")
+    # gate drive above the switches' off-state: NMOS gates above VSS, the PMOS gate below its source
+    drive = numpy.maximum.reduce([table["v(xdut.gb)"], table["v(xdut.gtn)"], table["v(vin)"] - table["v(xdut.gtp)"]])
+    print(f"bias_ok_us = {ready[0] * 1e6:.6g}")
+    print(f"vstor_at_bias_ok_v = {waveform.at(time, table['v(vstor)'], ready[0])[0]:.6g}")
+    print(f"gate_drive_max_v = {drive[before].max():.6g}")
+    print(f"input_current_max_ma = {abs(table['i(vinsrc)'][before]).max() * 1e3:.6g}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="falbuck command benches, run by signoff")
     commands = parser.add_subparsers(dest="bench", required=True)
@@ -146,11 +309,23 @@ def main(argv=None):
     valley = commands.add_parser("valley", help="production trim, then the output valley from a precharged output")
     valley.add_argument("--vin", type=float, required=True)
     valley.add_argument("--buck", action="store_true", help="fail if the boost switch pulses after the first cycle")
+    commands.add_parser("start_empty", help="power-up with the output at 0 V: pulses must start and the output rise")
+    commands.add_parser("burst_ends", help="review run: EN falling inside an on-time ends the burst cleanly")
+    commands.add_parser("powerup_latches", help="review run: no switch conducts before BIAS_OK with every latch forced on")
+    commands.add_parser("mode_sweep", help="production trim, then VIN steps 2.10, 2.35, 2.10 V with one burst at each")
     args = parser.parse_args(argv)
     try:
         environment = sim.Environment()
         if args.bench == "vref":
             vref_bench(environment)
+        elif args.bench == "start_empty":
+            start_empty_bench(environment)
+        elif args.bench == "burst_ends":
+            burst_end_bench(environment)
+        elif args.bench == "powerup_latches":
+            powerup_latch_bench(environment)
+        elif args.bench == "mode_sweep":
+            mode_sweep_bench(environment)
         else:
             valley_bench(environment, args.vin, args.buck)
     except (SimulationError, MeasurementError, trim.TrimError, trim.TrimRejected) as error:

@@ -69,6 +69,12 @@ def run(environment, name, text, minutes=25):
     return output
 
 
+def require_operating_point(log, name):
+    """A failed operating point silently becomes a transient one, which leaves latches and bias wherever it stopped."""
+    if "Transient op started" in log:
+        raise SimulationError(f"{name}: the operating point did not converge, and ngspice fell back to a transient op")
+
+
 def analysis_temperature(log):
     values = {float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", log)}
     if len(values) != 1:

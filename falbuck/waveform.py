@@ -89,3 +89,101 @@ def valley(time, vout, en, phi, vdd, pulses=20, rise_from=5, boost=None):
             raise MeasurementError(f"the boost switch pulsed {len(late)} times after the first cycle of a buck-mode burst")
         result["boost_pulses_late"] = 0
     return result
+
+
+def bursts(time, en, vdd):
+    """(start, end) of each burst: EN high. EN must start low and end low."""
+    time, en = _checked(time, en)
+    half = vdd / 2
+    if en[0] >= half:
+        raise MeasurementError("EN was high at t = 0, so the output did not start above the upper trip")
+    if en[-1] >= half:
+        raise MeasurementError("the run ended inside a burst")
+    starts, ends = crossings(time, en, half, "rise"), crossings(time, en, half, "fall")
+    if len(starts) != len(ends) or numpy.any(ends <= starts):
+        raise MeasurementError("EN edges do not pair up into bursts")
+    return list(zip(starts, ends))
+
+
+def mode_sweep(time, vout, en, phi, boost, vin, vdd, levels):
+    """The valley of each burst while VIN steps through `levels`, one burst a level.
+
+    Each burst must run at its own level, and every pulse after its first must be buck-boost
+    (boost pulses) below 2.2 V in and buck (none) above.
+    """
+    time, vout, en, phi, boost, vin = _checked(time, vout, en, phi, boost, vin)
+    found = bursts(time, en, vdd)
+    if len(found) != len(levels):
+        raise MeasurementError(f"{len(found)} bursts for {len(levels)} input levels")
+    half = vdd / 2
+    starts, boosts = crossings(time, phi, half, "rise"), crossings(time, boost, half, "rise")
+    valleys, modes = [], []
+    for (start, end), level in zip(found, levels):
+        seen = at(time, vin, start)[0]
+        if abs(seen - level) > 0.05:
+            raise MeasurementError(f"the burst at {start * 1e6:.1f} us ran at {seen:.3f} V in, not {level} V")
+        pulses = starts[(starts >= start) & (starts <= end + 1e-6)]
+        if len(pulses) < 2:
+            raise MeasurementError(f"the burst at {start * 1e6:.1f} us had {len(pulses)} pulses")
+        late = boosts[(boosts > pulses[1] - 1e-9) & (boosts <= end + 1e-6)]
+        buck = level > 2.2
+        if buck and len(late):
+            raise MeasurementError(f"the boost switch pulsed in the buck burst at {level} V in")
+        if not buck and not len(late):
+            raise MeasurementError(f"the boost switch never pulsed in the buck-boost burst at {level} V in")
+        modes.append("buck" if buck else "buck-boost")
+        valleys.append(float(vout[(time >= start) & (time <= end)].min()))
+    return valleys, modes
+
+
+def start_from_empty(time, vout, bias_ok, phi, vdd, least_pulses=20):
+    """Power-up with the output at 0 V: nothing may pulse before BIAS_OK, then pulses must start and the output rise."""
+    time, vout, bias_ok, phi = _checked(time, vout, bias_ok, phi)
+    half = vdd / 2
+    ready = crossings(time, bias_ok, half, "rise")
+    if not len(ready):
+        raise MeasurementError("BIAS_OK never rose")
+    early = crossings(time, phi, half, "rise")
+    if numpy.any(early < ready[0]) or phi[0] >= half:
+        raise MeasurementError("the oscillator pulsed before BIAS_OK")
+    pulses = early[early >= ready[0]]
+    if len(pulses) < least_pulses:
+        raise MeasurementError(f"only {len(pulses)} pulses after BIAS_OK, of at least {least_pulses}")
+    rise = vout[-1] - at(time, vout, ready[0])[0]
+    if rise <= 0:
+        raise MeasurementError("the output did not rise after BIAS_OK")
+    return {"pulses": int(len(pulses)), "vout_rise_mv": float(rise * 1e3), "bias_ok_us": float(ready[0] * 1e6)}
+
+
+def burst_ends(time, en, phi, run, vdd, tolerance=0.9):
+    """How bursts end. RUN must clear only at the fall of PHI, and no on-time may be cut short.
+
+    Returns the number of burst ends where EN fell inside an on-time, and the shortest on-time
+    as a share of the median one.
+    """
+    time, en, phi, run = _checked(time, en, phi, run)
+    half = vdd / 2
+    rises, falls = crossings(time, phi, half, "rise"), crossings(time, phi, half, "fall")
+    falls = falls[falls > rises[0]] if len(rises) else falls
+    count = min(len(rises), len(falls))
+    if count < 3:
+        raise MeasurementError(f"only {count} whole pulses in the run")
+    widths = falls[:count] - rises[:count]
+    shortest = float(widths.min() / numpy.median(widths))
+    if shortest < tolerance:
+        raise MeasurementError(f"an on-time was cut to {shortest:.2f} of the median: a runt pulse")
+    inside = 0
+    ends = crossings(time, run, half, "fall")
+    en_falls = crossings(time, en, half, "fall")
+    if not len(ends):
+        raise MeasurementError("RUN never cleared")
+    for end in ends:
+        nearest = falls[numpy.argmin(abs(falls - end))] if len(falls) else numpy.inf
+        if not 0 <= end - nearest < 100e-9:
+            raise MeasurementError(f"RUN cleared at {end * 1e6:.3f} us, not at the end of an on-time")
+        before = en_falls[en_falls < end]
+        if not len(before):
+            raise MeasurementError(f"RUN cleared at {end * 1e6:.3f} us with EN high")
+        if at(time, phi, before[-1])[0] >= half:
+            inside += 1
+    return {"ends": len(ends), "en_fall_in_on_time": inside, "shortest_on_time_share": shortest}

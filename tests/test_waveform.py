@@ -108,3 +108,132 @@ class ValleyTest(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+def sweep(levels=(2.10, 2.35, 2.10), boost_in=None, end=1.0e-3):
+    """Three bursts of five pulses, EN high from 100 to 120 us, 400 to 420 us and 700 to 720 us."""
+    time = numpy.arange(0, end, 0.05e-6)
+    en = numpy.zeros_like(time)
+    phi = numpy.zeros_like(time)
+    boost = numpy.zeros_like(time)
+    vin = numpy.full_like(time, levels[0])
+    vout = numpy.full_like(time, 1.52)
+    boost_in = boost_in or [level < 2.2 for level in levels]
+    for index, (start, level) in enumerate(zip((100e-6, 400e-6, 700e-6), levels)):
+        window = (time >= start) & (time < start + 20e-6)
+        en[window] = VDD
+        vin[time >= start - 50e-6] = level
+        phase = (time - start) % PERIOD
+        pulse = window & (phase < PERIOD / 3)
+        phi[pulse] = VDD
+        if boost_in[index]:
+            boost[pulse] = VDD
+        vout[window] = 1.50 + 0.005 * index
+    return time, vout, en, phi, boost, vin
+
+
+class ModeSweepTest(unittest.TestCase):
+    def test_known_answer(self):
+        valleys, modes = waveform.mode_sweep(*sweep(), VDD, (2.10, 2.35, 2.10))
+        self.assertEqual(modes, ["buck-boost", "buck", "buck-boost"])
+        for found, wanted in zip(valleys, (1.500, 1.505, 1.510)):
+            self.assertAlmostEqual(found, wanted, places=6)
+
+    def test_buck_burst_with_boost_pulses_fails(self):
+        with self.assertRaisesRegex(MeasurementError, "buck burst"):
+            waveform.mode_sweep(*sweep(boost_in=[True, True, True]), VDD, (2.10, 2.35, 2.10))
+
+    def test_buck_boost_burst_without_boost_fails(self):
+        with self.assertRaisesRegex(MeasurementError, "never pulsed"):
+            waveform.mode_sweep(*sweep(boost_in=[False, False, True]), VDD, (2.10, 2.35, 2.10))
+
+    def test_levels_in_the_other_order_fail(self):
+        with self.assertRaisesRegex(MeasurementError, "ran at"):
+            waveform.mode_sweep(*sweep(), VDD, (2.35, 2.10, 2.35))
+
+    def test_missing_burst_fails(self):
+        with self.assertRaisesRegex(MeasurementError, "bursts"):
+            waveform.mode_sweep(*sweep(end=0.6e-3), VDD, (2.10, 2.35, 2.10))
+
+    def test_run_ending_inside_a_burst_fails(self):
+        with self.assertRaisesRegex(MeasurementError, "inside a burst"):
+            waveform.mode_sweep(*sweep(end=0.71e-3), VDD, (2.10, 2.35, 2.10))
+
+
+def power_up(ready_at=300e-6, first_pulse=310e-6, step=1e-3, end=500e-6):
+    time = numpy.arange(0, end, 0.05e-6)
+    bias_ok = numpy.where(time >= ready_at, VDD, 0.0)
+    running = time >= first_pulse
+    phi = numpy.where(running & ((time - first_pulse) % PERIOD < PERIOD / 3), VDD, 0.0)
+    count = numpy.where(running, numpy.floor((time - first_pulse) / PERIOD) + 1, 0)
+    return time, step * count, bias_ok, phi
+
+
+class StartFromEmptyTest(unittest.TestCase):
+    def test_known_answer(self):
+        result = waveform.start_from_empty(*power_up(), VDD)
+        # pulses from 310 us to 500 us every 2 us, 1 mV each
+        self.assertEqual(result["pulses"], 95)
+        self.assertAlmostEqual(result["vout_rise_mv"], 95.0, delta=1e-6)
+        self.assertAlmostEqual(result["bias_ok_us"], 300.0, delta=0.1)
+
+    def test_pulse_before_bias_ok_fails(self):
+        with self.assertRaisesRegex(MeasurementError, "before BIAS_OK"):
+            waveform.start_from_empty(*power_up(first_pulse=290e-6), VDD)
+
+    def test_no_pulses_fails(self):
+        with self.assertRaisesRegex(MeasurementError, "pulses"):
+            waveform.start_from_empty(*power_up(first_pulse=499e-6), VDD)
+
+    def test_output_that_does_not_rise_fails(self):
+        with self.assertRaisesRegex(MeasurementError, "did not rise"):
+            waveform.start_from_empty(*power_up(step=0.0), VDD)
+
+    def test_bias_ok_swapped_with_phi_fails(self):
+        time, vout, bias_ok, phi = power_up()
+        with self.assertRaises(MeasurementError):
+            waveform.start_from_empty(time, vout, phi, bias_ok, VDD)
+
+
+def bursts_with_ends(en_falls=(104.3e-6, 151.0e-6), cut=None, end=200e-6):
+    """Bursts from 100 and 140 us; EN falls at the times given, RUN clears at the end of the on-time then running or next."""
+    time = numpy.arange(0, end, 0.01e-6)
+    en = numpy.zeros_like(time)
+    phi = numpy.zeros_like(time)
+    run = numpy.zeros_like(time)
+    for start, fall in zip((100e-6, 140e-6), en_falls):
+        en[(time >= start) & (time < fall)] = VDD
+        stop = start + (numpy.floor((fall - start) / PERIOD) + 1) * PERIOD - 2 * PERIOD / 3
+        if (fall - start) % PERIOD >= PERIOD / 3:
+            stop += PERIOD
+        running = (time >= start) & (time < stop)
+        run[running] = VDD
+        phi[running & ((time - start) % PERIOD < PERIOD / 3)] = VDD
+    if cut is not None:
+        phi[(time >= cut) & (time < cut + 0.5e-6)] = 0.0
+    return time, en, phi, run
+
+
+class BurstEndTest(unittest.TestCase):
+    def test_known_answer(self):
+        # first burst: EN falls 4.3 us in, inside the third on-time; second: 11.0 us in, in an off-time
+        result = waveform.burst_ends(*bursts_with_ends(), VDD)
+        self.assertEqual(result["ends"], 2)
+        self.assertEqual(result["en_fall_in_on_time"], 1)
+        # the 10 ns grid leaves the last pulse of each burst a sample short
+        self.assertGreater(result["shortest_on_time_share"], 0.97)
+
+    def test_both_in_on_times(self):
+        result = waveform.burst_ends(*bursts_with_ends(en_falls=(104.1e-6, 150.3e-6)), VDD)
+        self.assertEqual(result["en_fall_in_on_time"], 2)
+
+    def test_runt_fails(self):
+        with self.assertRaisesRegex(MeasurementError, "runt"):
+            waveform.burst_ends(*bursts_with_ends(cut=104.2e-6), VDD)
+
+    def test_run_clearing_mid_off_time_fails(self):
+        time, en, phi, run = bursts_with_ends()
+        # second burst: EN fell in an off-time, and RUN must wait for the next on-time to end
+        run[(time >= 151.5e-6) & (time < 153e-6)] = 0.0
+        with self.assertRaises(MeasurementError):
+            waveform.burst_ends(time, en, phi, run, VDD)
