@@ -52,11 +52,12 @@ review-load: netlists
 	$(SIM) valley_bb_0p5 --corner tt 2>&1 | tee build/review/valley_bb_0p5.log
 
 # CPU seconds of each sign-off bench at tt, one run each, for the table in benches/README.md
-BENCHES ?= iq psrr startup hyst vref valley_bb valley_buck mode_sweep start_empty logic_block_sequence
+BENCHES ?= iq psrr startup hyst vref valley_bb valley_buck mode_sweep start_empty logic_block_sequence \
+	osc_block_timing ilim_block_trip modecomp_block_trips vref_block_dcstart vref_block_overshoot
 .PHONY: cpu
-cpu: netlists
-	@mkdir -p build/cpu
-	@for bench in $(BENCHES); do \
-	    /usr/bin/time -f "$$bench %U %S" -o build/cpu/$$bench.time $(SIM) $$bench --corner tt --samples 0 -j 1 > build/cpu/$$bench.log 2>&1; \
-	    cat build/cpu/$$bench.time; \
-	done
+cpu: $(addprefix build/cpu/,$(addsuffix .time,$(BENCHES)))
+	@cat $^
+
+build/cpu/%.time: netlists
+	@mkdir -p $(@D)
+	/usr/bin/time -f "$* %U %S" -o $@ $(SIM) $* --corner tt --samples 0 -j 1 --out build/cpu/$* > build/cpu/$*.log 2>&1

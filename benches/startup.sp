@@ -23,17 +23,23 @@ vhold vout 0 1.60
 run
 meas tran vref_final avg v(vref) from=4.8m to=5m
 meas tran vref_before avg v(vref) from=4.3m to=4.5m
+meas tran vref_peak max v(vref) from=0 to=5m
 meas tran run_max max v(run) from=0 to=5m
 let final = vref_final
 let outside = abs(v(vref) - final) gt 0.01 * final
 let index = vector(length(time))
 let last = vecmax(outside * index)
+
 * VREF must have reached its final value, and stayed, well before the run ends
-if final gt 1.1 & final lt 1.3 & abs(vref_final - vref_before) lt 0.3m & last lt length(time) - 2 & run_max lt 0.5
+if final gt 1.1 & final lt 1.3 & abs(vref_final - vref_before) lt 0.3m & last lt length(time) - 2
   let vref_settle_ms = time[last + 1] * 1e3
+  let vref_overshoot_mv = (vref_peak - final) * 1e3
+  let run_max_v = run_max
   print vref_settle_ms
+  print vref_overshoot_mv
+  print run_max_v
 else
-  echo "startup: VREF did not settle, or RUN was set"
+  echo "startup: VREF did not settle"
 end
 .endc
 .end

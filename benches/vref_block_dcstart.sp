@@ -37,6 +37,12 @@ if ng_start < 0.05 and vref_start < 0.05 and final > 1.1 and drift < 0.001
   let settle_ms = 1000*settle
   echo "dcstart_vref_v = $&final"
   echo "dcstart_settle_ms = $&settle_ms"
+  meas tran vref_peak max v(vref)
+  let overshoot_mv = 1000*(vref_peak - final)
+  if overshoot_mv < 0
+    let overshoot_mv = 0
+  end
+  echo "dcstart_overshoot_mv = $&overshoot_mv"
   let half = 0.5*v(vstor)
   meas tran bias_ok_rise when v(bias_ok)=half rise=1
   let bias_ok_ms = 1000*bias_ok_rise

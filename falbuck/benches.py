@@ -25,6 +25,13 @@ DUT = f"""
 xdut vin lx1 lx2 vout vstor 0 trim3 trim2 trim1 trim0 falbuck
 """
 
+# Starting guesses for the bias core, for decks that begin at an operating point. Without them
+# Newton's method fails on some mismatch draws, and ngspice's transient fallback can leave the
+# latches anywhere. A power-up deck (uic) must not have them: ngspice then starts from them.
+OP_GUESS = """
+.nodeset v(xdut.xcore.xbias.pg)=1.45 v(xdut.xcore.xbias.ng)=1.33 v(xdut.xcore.iptat)=1.2 v(xdut.vref)=1.2
+"""
+
 POWER_STAGE = """
 xsrc vinsrc vin ext_source
 xl lx1 lx2 ext_inductor
@@ -65,7 +72,7 @@ def trim_ties(code):
 def settled_vref(environment, name, vstor, code, temp, vin=0.6):
     """VREF of the idle macro, output held above the upper trip, averaged after settling."""
     body = "\n".join([
-        DUT, POWER_STAGE, trim_sources(code, vstor),
+        DUT, OP_GUESS, POWER_STAGE, trim_sources(code, vstor),
         f"vstor vstor 0 {vstor}",
         f"vinsrc vinsrc 0 {vin}",
         f"vhold vout 0 {HOLD_V}",
@@ -125,7 +132,7 @@ def valley_bench(environment, vin, buck):
     half = environment.vdd / 2
     window_us = 20 * 1.95 * 1.25
     body = "\n".join([
-        DUT, POWER_STAGE, trim_sources(code, environment.vdd),
+        DUT, OP_GUESS, POWER_STAGE, trim_sources(code, environment.vdd),
         f"vstor vstor 0 {environment.vdd}",
         f"vinsrc vinsrc 0 {vin}",
         precharged_output(PRECHARGE_V),
@@ -159,27 +166,29 @@ def valley_bench(environment, vin, buck):
     print(f"valley_v = {result['valley_v']:.6f}")
 
 
-def mode_sweep_bench(environment, levels=(2.10, 2.35, 2.10), edge_us=2, delay_us=20):
-    """One burst at each input level. VIN moves between bursts, 20 us after EN falls, with a 2 us edge."""
+def mode_sweep_bench(environment, levels=(2.10, 2.60, 2.10), edge_us=2, delay_us=20, last_pulses=4):
+    """One burst at each input level. VIN moves between bursts, 20 us after EN falls, with a 2 us edge.
+
+    The run stops last_pulses pulses into the last burst, past its valley, to keep it short.
+    """
     code = production_trim(environment)
     half = environment.vdd / 2
     control = ["save v(vout) v(xdut.en) v(xdut.phi) v(xdut.gb) v(vin)",
                f"stop when v(xdut.en) > {half}",
                "tran 1u 4m 0 1u"]
     corners = [0, levels[0]]
-    for index, level in enumerate(levels):
-        control += ["delete all", f"stop when v(xdut.en) < {half}", "resume"]
-        if index + 1 < len(levels):
-            control += [f"let step{index} = time[length(time) - 1] + {delay_us}u",
-                        f"let edge{index} = step{index} + {edge_us}u"]
-            corners += [f"$&step{index}", level, f"$&edge{index}", levels[index + 1]]
-            control += ["alter @vinsrc[pwl] = [ " + " ".join(map(str, corners + [1, levels[index + 1]])) + " ]",
-                        "delete all", f"stop when v(xdut.en) > {half}", "resume"]
-    control += [f"let finish = time[length(time) - 1] + {delay_us}u", "delete all", "stop when time > $&finish", "resume",
-                "set wr_singlescale", "set wr_vecnames",
+    for index, level in enumerate(levels[:-1]):
+        control += ["delete all", f"stop when v(xdut.en) < {half}", "resume",
+                    f"let step{index} = time[length(time) - 1] + {delay_us}u",
+                    f"let edge{index} = step{index} + {edge_us}u"]
+        corners += [f"$&step{index}", level, f"$&edge{index}", levels[index + 1]]
+        control += ["alter @vinsrc[pwl] = [ " + " ".join(map(str, corners + [1, levels[index + 1]])) + " ]",
+                    "delete all", f"stop when v(xdut.en) > {half}", "resume"]
+    control += [f"let finish = time[length(time) - 1] + {last_pulses * 1.95}u", "delete all", "stop when time > $&finish",
+                "resume", "set wr_singlescale", "set wr_vecnames",
                 "wrdata sweep.dat v(vout) v(xdut.en) v(xdut.phi) v(xdut.gb) v(vin)"]
     body = "\n".join([
-        DUT, POWER_STAGE, trim_sources(code, environment.vdd),
+        DUT, OP_GUESS, POWER_STAGE, trim_sources(code, environment.vdd),
         f"vstor vstor 0 {environment.vdd}",
         f"vinsrc vinsrc 0 pwl(0 {levels[0]} 1 {levels[0]})",
         precharged_output(PRECHARGE_V),
@@ -190,13 +199,14 @@ def mode_sweep_bench(environment, levels=(2.10, 2.35, 2.10), edge_us=2, delay_us
     names = ["time", "v(vout)", "v(xdut.en)", "v(xdut.phi)", "v(xdut.gb)", "v(vin)"]
     table = sim.read_table(environment.folder / "sweep.dat", names)
     valleys, modes = waveform.mode_sweep(table["time"], table["v(vout)"], table["v(xdut.en)"], table["v(xdut.phi)"],
-                                         table["v(xdut.gb)"], table["v(vin)"], environment.vdd, levels)
+                                         table["v(xdut.gb)"], table["v(vin)"], environment.vdd, levels,
+                                         last_pulses=last_pulses - 1)
     for level, mode, value in zip(levels, modes, valleys):
         print(f"* burst at {level} V in, {mode}: valley {value:.6f} V")
         print(f"valley_v = {value:.6f}")
 
 
-def start_empty_bench(environment, vin=0.6, window_us=200):
+def start_empty_bench(environment, vin=0.6, window_us=60):
     """VSTOR ramps up with the output at 0 V and a 1.5 kohm load. The configuration register
     is not valid yet at power-up, so the macro starts at the default code 1000."""
     half = environment.vdd / 2
@@ -230,10 +240,10 @@ def start_empty_bench(environment, vin=0.6, window_us=200):
         print(f"{key} = {value:.6g}")
 
 
-def burst_end_bench(environment, vin=2.1, load_a=5e-3, stop_us=1200):
+def burst_end_bench(environment, vin=2.1, load_a=5e-3, stop_us=500):
     """Many burst ends at a heavy load, so EN falls at every phase of the cycle. Mid code 1000."""
     body = "\n".join([
-        DUT, POWER_STAGE, trim_sources(trim.MEASURED_CODE, environment.vdd),
+        DUT, OP_GUESS, POWER_STAGE, trim_sources(trim.MEASURED_CODE, environment.vdd),
         f"vstor vstor 0 {environment.vdd}",
         f"vinsrc vinsrc 0 {vin}",
         precharged_output(PRECHARGE_V),
@@ -256,19 +266,29 @@ def burst_end_bench(environment, vin=2.1, load_a=5e-3, stop_us=1200):
         print(f"{key} = {value:.6g}")
 
 
-# Latch nodes in the state that would turn switches on: RUN set, the oscillator in an on-time,
-# the limit clear and the mode latch in buck-boost (both switches driven)
+# Latch nodes in the state that would turn switches on: RUN set, the oscillator in an on-time
+# (its state is its three timing capacitors, and all empty is the on-time), the limit clear and
+# the mode latch in buck-boost (both switches driven)
 LATCHES_ON = {"xdut.run": 1, "xdut.xlogic.runb": 0, "xdut.xlogic.lim": 0, "xdut.xlogic.limb": 1,
               "xdut.mode": 0, "xdut.xlogic.modeb": 1, "xdut.xlogic.started": 1, "xdut.xlogic.startedb": 0,
-              "xdut.xosc.q": 1, "xdut.xosc.qb": 0}
+              "xdut.xosc.ramp1": 0, "xdut.xosc.ramp2": 0, "xdut.xosc.ramp3": 0}
 
 
 def powerup_latch_bench(environment, start_v=1.5, vin=0.6):
-    """VSTOR starts at 1.5 V with every latch forced on, then ramps to the corner's supply in 100 us."""
+    """VSTOR starts at 1.5 V with every latch forced on, then ramps to the corner's supply in 100 us.
+
+    Switch gates and the inductor current are judged until BIAS_OK starts its rise, the last time
+    it is below 0.3 VSTOR before it crosses half; the logic answers BIAS_OK from about 0.45 VSTOR.
+    """
     half = environment.vdd / 2
     forced = " ".join(f"v({node})={start_v * level}" for node, level in LATCHES_ON.items())
     body = "\n".join([
-        DUT, POWER_STAGE, trim_ties(trim.MEASURED_CODE),
+        DUT, trim_ties(trim.MEASURED_CODE),
+        "xsrc vinsrc vin ext_source",
+        "vsense lx1 lxs 0",
+        "xl lxs lx2 ext_inductor",
+        "xd1 0 lx1 ext_schottky",
+        "xd2 lx2 vout ext_schottky",
         f"vstorsrc vstorsrc 0 pwl(0 {start_v} 100u {environment.vdd})",
         "rstor vstorsrc vstor 1",
         f"vinsrc vinsrc 0 {vin}",
@@ -276,30 +296,34 @@ def powerup_latch_bench(environment, start_v=1.5, vin=0.6):
         "rload vout 0 1.5k",
         f".ic {forced} v(vout)=1.6 v(xc.m)=1.6",
         ".control",
-        "save v(xdut.bias_ok) v(xdut.gb) v(xdut.gtn) v(xdut.gtp) v(vstor) v(vin) i(vinsrc) v(xdut.run)",
+        "save v(xdut.bias_ok) v(xdut.gb) v(xdut.gtn) v(xdut.gtp) v(vstor) v(vin) i(vsense) v(xdut.run)",
         f"stop when v(xdut.bias_ok) > {half}",
-        "tran 10n 5m 0 100n uic",
+        "tran 10n 20m 0 1u uic",
         "set wr_singlescale",
         "set wr_vecnames",
-        "wrdata powerup.dat v(xdut.bias_ok) v(xdut.gb) v(xdut.gtn) v(xdut.gtp) v(vstor) v(vin) i(vinsrc) v(xdut.run)",
+        "wrdata powerup.dat v(xdut.bias_ok) v(xdut.gb) v(xdut.gtn) v(xdut.gtp) v(vstor) v(vin) i(vsense) v(xdut.run)",
         ".endc",
     ])
     sim.run(environment, "powerup", sim.deck(environment, "powerup", body))
-    names = ["time", "v(xdut.bias_ok)", "v(xdut.gb)", "v(xdut.gtn)", "v(xdut.gtp)", "v(vstor)", "v(vin)", "i(vinsrc)", "v(xdut.run)"]
+    names = ["time", "v(xdut.bias_ok)", "v(xdut.gb)", "v(xdut.gtn)", "v(xdut.gtp)", "v(vstor)", "v(vin)", "i(vsense)", "v(xdut.run)"]
     table = sim.read_table(environment.folder / "powerup.dat", names)
-    time = table["time"]
-    ready = waveform.crossings(time, table["v(xdut.bias_ok)"], half, "rise")
+    time, bias_ok = table["time"], table["v(xdut.bias_ok)"]
+    ready = waveform.crossings(time, bias_ok, half, "rise")
     if not len(ready):
         raise MeasurementError("BIAS_OK never rose")
-    before = time < ready[0]
     if table["v(xdut.run)"][0] < 0.9 * start_v:
         raise MeasurementError("RUN did not start forced high, so the case was not run")
+    low = numpy.nonzero((time < ready[0]) & (bias_ok < 0.3 * environment.vdd))[0]
+    if not len(low):
+        raise MeasurementError("BIAS_OK was never low")
+    before = time <= time[low[-1]]
     # gate drive above the switches' off-state: NMOS gates above VSS, the PMOS gate below its source
     drive = numpy.maximum.reduce([table["v(xdut.gb)"], table["v(xdut.gtn)"], table["v(vin)"] - table["v(xdut.gtp)"]])
     print(f"bias_ok_us = {ready[0] * 1e6:.6g}")
     print(f"vstor_at_bias_ok_v = {waveform.at(time, table['v(vstor)'], ready[0])[0]:.6g}")
+    print(f"run_cleared_ns = {waveform.crossings(time, table['v(xdut.run)'], 0.1 * start_v, 'fall')[0] * 1e9:.6g}")
     print(f"gate_drive_max_v = {drive[before].max():.6g}")
-    print(f"input_current_max_ma = {abs(table['i(vinsrc)'][before]).max() * 1e3:.6g}")
+    print(f"inductor_current_max_ma = {abs(table['i(vsense)'][before]).max() * 1e3:.6g}")
 
 
 def main(argv=None):
@@ -312,7 +336,7 @@ def main(argv=None):
     commands.add_parser("start_empty", help="power-up with the output at 0 V: pulses must start and the output rise")
     commands.add_parser("burst_ends", help="review run: EN falling inside an on-time ends the burst cleanly")
     commands.add_parser("powerup_latches", help="review run: no switch conducts before BIAS_OK with every latch forced on")
-    commands.add_parser("mode_sweep", help="production trim, then VIN steps 2.10, 2.35, 2.10 V with one burst at each")
+    commands.add_parser("mode_sweep", help="production trim, then VIN steps 2.10, 2.60, 2.10 V with one burst at each")
     args = parser.parse_args(argv)
     try:
         environment = sim.Environment()

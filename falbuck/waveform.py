@@ -91,28 +91,32 @@ def valley(time, vout, en, phi, vdd, pulses=20, rise_from=5, boost=None):
     return result
 
 
-def bursts(time, en, vdd):
-    """(start, end) of each burst: EN high. EN must start low and end low."""
+def bursts(time, en, vdd, open_end=False):
+    """(start, end) of each burst: EN high. EN must start low, and end low unless open_end lets
+    the run stop inside its last burst, which then ends at the end of the run."""
     time, en = _checked(time, en)
     half = vdd / 2
     if en[0] >= half:
         raise MeasurementError("EN was high at t = 0, so the output did not start above the upper trip")
-    if en[-1] >= half:
+    if en[-1] >= half and not open_end:
         raise MeasurementError("the run ended inside a burst")
     starts, ends = crossings(time, en, half, "rise"), crossings(time, en, half, "fall")
+    if en[-1] >= half:
+        ends = numpy.append(ends, time[-1])
     if len(starts) != len(ends) or numpy.any(ends <= starts):
         raise MeasurementError("EN edges do not pair up into bursts")
     return list(zip(starts, ends))
 
 
-def mode_sweep(time, vout, en, phi, boost, vin, vdd, levels):
+def mode_sweep(time, vout, en, phi, boost, vin, vdd, levels, last_pulses=6):
     """The valley of each burst while VIN steps through `levels`, one burst a level.
 
     Each burst must run at its own level, and every pulse after its first must be buck-boost
-    (boost pulses) below 2.2 V in and buck (none) above.
+    (boost pulses) below 2.2 V in and buck (none) above. The run may stop inside the last
+    burst once it has had last_pulses pulses, which is past its valley.
     """
     time, vout, en, phi, boost, vin = _checked(time, vout, en, phi, boost, vin)
-    found = bursts(time, en, vdd)
+    found = bursts(time, en, vdd, open_end=True)
     if len(found) != len(levels):
         raise MeasurementError(f"{len(found)} bursts for {len(levels)} input levels")
     half = vdd / 2
@@ -125,6 +129,8 @@ def mode_sweep(time, vout, en, phi, boost, vin, vdd, levels):
         pulses = starts[(starts >= start) & (starts <= end + 1e-6)]
         if len(pulses) < 2:
             raise MeasurementError(f"the burst at {start * 1e6:.1f} us had {len(pulses)} pulses")
+        if end == time[-1] and len(pulses) < last_pulses:
+            raise MeasurementError(f"the run stopped {len(pulses)} pulses into its last burst, before its valley")
         late = boosts[(boosts > pulses[1] - 1e-9) & (boosts <= end + 1e-6)]
         buck = level > 2.2
         if buck and len(late):
@@ -143,10 +149,13 @@ def start_from_empty(time, vout, bias_ok, phi, vdd, least_pulses=20):
     ready = crossings(time, bias_ok, half, "rise")
     if not len(ready):
         raise MeasurementError("BIAS_OK never rose")
+    # BIAS_OK rises in a few ns and PHI follows within the same step, so PHI must only
+    # stay low while BIAS_OK is still clearly low
+    leaving = crossings(time, bias_ok, 0.1 * vdd, "rise")[0]
     early = crossings(time, phi, half, "rise")
-    if numpy.any(early < ready[0]) or phi[0] >= half:
-        raise MeasurementError("the oscillator pulsed before BIAS_OK")
-    pulses = early[early >= ready[0]]
+    if numpy.any(early < leaving) or phi[0] >= half:
+        raise MeasurementError("the oscillator pulsed while BIAS_OK was low")
+    pulses = early[early >= leaving]
     if len(pulses) < least_pulses:
         raise MeasurementError(f"only {len(pulses)} pulses after BIAS_OK, of at least {least_pulses}")
     rise = vout[-1] - at(time, vout, ready[0])[0]

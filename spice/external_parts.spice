@@ -5,10 +5,13 @@
 Rsrc SRC VIN 1
 .ends ext_source
 
-* 10 uH, 0.3 ohm series (Q of 20 at 100 kHz)
+* 10 uH, 0.3 ohm series (Q of 20 at 100 kHz). Rcore stands for the core loss at the ringing
+* frequency of the switch nodes (about 13 MHz, Q near 25 there); without it the tank rang for
+* hundreds of microseconds after each burst, which no real part does.
 .subckt ext_inductor A B
 L1 A M 10u
 Rdcr M B 0.3
+Rcore A B 20k
 .ends ext_inductor
 
 * 10 uF output capacitor with 20 mohm ESR

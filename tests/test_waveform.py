@@ -155,9 +155,18 @@ class ModeSweepTest(unittest.TestCase):
         with self.assertRaisesRegex(MeasurementError, "bursts"):
             waveform.mode_sweep(*sweep(end=0.6e-3), VDD, (2.10, 2.35, 2.10))
 
-    def test_run_ending_inside_a_burst_fails(self):
-        with self.assertRaisesRegex(MeasurementError, "inside a burst"):
-            waveform.mode_sweep(*sweep(end=0.71e-3), VDD, (2.10, 2.35, 2.10))
+    def test_run_stopping_in_the_last_burst_after_its_valley(self):
+        valleys, modes = waveform.mode_sweep(*sweep(end=0.715e-3), VDD, (2.10, 2.35, 2.10))
+        self.assertEqual(modes, ["buck-boost", "buck", "buck-boost"])
+        self.assertAlmostEqual(valleys[2], 1.510, places=6)
+
+    def test_run_stopping_before_the_last_valley_fails(self):
+        with self.assertRaisesRegex(MeasurementError, "before its valley"):
+            waveform.mode_sweep(*sweep(end=0.705e-3), VDD, (2.10, 2.35, 2.10))
+
+    def test_run_stopping_inside_an_earlier_burst_fails(self):
+        with self.assertRaisesRegex(MeasurementError, "bursts"):
+            waveform.mode_sweep(*sweep(end=0.41e-3), VDD, (2.10, 2.35, 2.10))
 
 
 def power_up(ready_at=300e-6, first_pulse=310e-6, step=1e-3, end=500e-6):
@@ -178,8 +187,15 @@ class StartFromEmptyTest(unittest.TestCase):
         self.assertAlmostEqual(result["bias_ok_us"], 300.0, delta=0.1)
 
     def test_pulse_before_bias_ok_fails(self):
-        with self.assertRaisesRegex(MeasurementError, "before BIAS_OK"):
+        with self.assertRaisesRegex(MeasurementError, "while BIAS_OK was low"):
             waveform.start_from_empty(*power_up(first_pulse=290e-6), VDD)
+
+    def test_pulse_within_the_bias_ok_edge_passes(self):
+        time, vout, bias_ok, phi = power_up()
+        edge = (time >= 299.95e-6) & (time < 300e-6)
+        bias_ok[edge] = 0.5 * VDD
+        phi[edge] = VDD
+        self.assertEqual(waveform.start_from_empty(time, vout, bias_ok, phi, VDD)["pulses"], 96)
 
     def test_no_pulses_fails(self):
         with self.assertRaisesRegex(MeasurementError, "pulses"):

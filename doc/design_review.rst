@@ -1,0 +1,143 @@
+Design review
+=============
+
+The plan was reviewed before design by readers who had only the requirements and the plan, and who worked concrete failing cases through it. A second reading of the plan added six cases. Each case is kept here with its fix and the run that covers it. Results name the run that made them; "tt" alone means the typical corner of the sign-off configuration (tt, 2.9 V, 27 C).
+
+Findings on the plan
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and result
+   * - 1
+     - One EN signal powered the timer and the limit and reset the oscillator. EN falling 0.2 us into an on-time at 2.1 V in would leave the switch on with nothing to end the pulse, or cut it to a runt.
+     - serious
+     - A RUN flip-flop in ``ctrl_logic`` is set by EN and cleared only when PHI falls with EN low. RUN powers ``osc``, ``mode_comp`` and ``ilim``. BIAS_OK low holds RUN, the oscillator phase and the limit latch clear.
+     - ``make review-burst-ends`` (bench ``burst_ends``, 2.1 V in, 5 mA, tt): RESULT_BURST_ENDS. ``make review-powerup`` (bench ``powerup_latches``): RESULT_POWERUP. ``logic_block_sequence`` at every corner: 0 of 23 checks wrong.
+   * - 2
+     - A timer charged from the bias generator to a MOS threshold spreads about 3 to 1, so the on-time could fall to 0.32 us and the stage could not carry 1 mA.
+     - serious
+     - The on-time is the charge of a gate-oxide capacitor from VREF/R to a tap of the same resistor string (``osc``), so only R and C spread.
+     - Rows ``on_time`` and ``first_on_time`` (``osc_block_timing``) at every corner: RESULT_ONTIME. ``make review-load`` (``valley_bb_0p5``, 0.5 V in, 1 mA, tt): RESULT_LOAD.
+   * - 3
+     - A precharge to 1.51 V started the valley benches inside the hysteresis window, so a wrong upper trip could pass.
+     - serious
+     - The benches precharge to 1.58 V, check that EN is low at t = 0 and measure only after EN rises.
+     - ``valley_bb`` and ``valley_buck`` (``falbuck.waveform.valley`` and its tests, which include a waveform that starts with EN high).
+   * - 4
+     - At 1.2 V in and slow_cold the transmission gate had about 33 ohm, because both halves carried body effect.
+     - serious
+     - The PMOS n-well follows the higher of VINP and LX1 through two small PMOS switches (``power_switches``).
+     - ``make review-switch`` (``switch_block_ron``, VSTOR 2.5 V): RESULT_SWITCH.
+   * - 5
+     - The VREF budget missed the drift left by trimming a mismatch error, and four bits around 1000 reach only +7 LSB.
+     - serious
+     - LSB 0.4 %, codes -8 to +7 LSB, raw spread set by device area, and the trim procedure rejects a part whose code falls outside 0000 to 1111.
+     - Row ``vref_trimmed`` (20 mismatch samples at each corner): RESULT_VREF. Trim tests in ``tests/test_trim.py`` (both clamps, garbled input).
+   * - 6
+     - ``mode_sweep`` as a slow ramp would have run over 30 minutes.
+     - serious
+     - VIN steps 2.10, 2.60, 2.10 V between bursts, one burst at each level, and the run stops four pulses into the last burst, past its valley.
+     - CPU table in ``benches/README.md``.
+   * - 7
+     - The comparator never sees a step at FB (0.08 mV/us at 1 mA), so a delay specified on a step says nothing of the undershoot.
+     - minor
+     - The delay is specified and measured on the 0.08 mV/us ramp.
+     - ``hyst`` prints ``delay_us`` at every corner: RESULT_DELAY.
+   * - 8
+     - The TG PMOS is weakest at fast_hot, not slow_cold.
+     - minor
+     - Switches sized at their weakest corner.
+     - ``switch_block_ron`` at the three corners (see 4).
+   * - 9
+     - A 400 us filter leaves too little of the 2 ms start-up row.
+     - minor
+     - Filter time constant about 130 us at tt.
+     - Row ``startup``: RESULT_STARTUP.
+
+Cases from the second reading
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and result
+   * - A1
+     - Powering up with VOUT at 0 V, EN is high before the hold ends, so a RUN set only by EN rising never sets and the regulator stays off.
+     - serious
+     - The RUN flip-flop is set by the level of EN (through its asynchronous set) whenever BIAS_OK is true.
+     - Row ``start_from_empty`` (bench ``start_empty``, 0.6 V in, 1.5 kohm load, VOUT from 0 V): RESULT_EMPTY. ``logic_block_sequence`` raises BIAS_OK with EN already high.
+   * - A2
+     - The macro has no port through which production can measure VREF, and a plain pad would load the 30 nA reference.
+     - serious
+     - Not fixed. The benches trim from the internal node, and ``doc/trim.md`` says so.
+     - Open, listed in ``signoff/pending`` (``vref_test_port``).
+   * - A3
+     - The valley rows pass even when the power stage delivers no charge, because 20 pulses take only 4 mV from 10 uF.
+     - serious
+     - The valley is printed only if VOUT, sampled just before each on-time, rises from pulse 5 to pulse 20 under the 1 mA load. The rise is also a row of its own.
+     - Rows ``output_charge_buckboost`` and ``output_charge_buck``; tests of ``falbuck.waveform.valley`` with a stage that delivers nothing and one short of the load.
+   * - A4
+     - The mode threshold had no tolerance and was checked only at typical. A trip 25 % low at fast_hot would let buck mode run at 1.7 V in and lose regulation.
+     - serious
+     - ``mode_comp`` takes its threshold from VREFB, the oscillator's buffered copy of VREF, over a matched resistor divider. ``valley_buck`` fails if the boost switch pulses after the first cycle.
+     - Rows ``mode_trip_rising`` and ``mode_trip_falling`` at every corner: RESULT_MODE. Mismatch at every corner is not run yet (listed).
+   * - A5
+     - A start-up shown only on a fast ramp can rest on capacitive coupling, and a harvester may charge VSTOR over seconds.
+     - serious
+     - The start-up path of ``bias_gen`` works at DC.
+     - Row ``start_from_zero_state`` (``vref_block_dcstart``, VSTOR steady, core forced to its zero-current state): RESULT_DCSTART.
+   * - A6
+     - A short ripple run lets the filter hide a rectified shift of the core.
+     - minor
+     - ``psrr`` applies the ripple for 1.6 ms (five time constants at slow_cold) from a settled start and takes the peak over the whole run.
+     - Row ``vref_ripple``: RESULT_PSRR.
+
+Failures found in design
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and result
+   * - D1
+     - The mode latch opened in the gap between RUN rising and the first on-time, before the mode comparator was valid.
+     - serious
+     - A STARTED latch opens the mode latch only in the off-times of a burst (``doc/notes/ctrl_logic-mode-latch-gap.md``).
+     - ``logic_block_sequence`` at every corner.
+   * - D2
+     - Inside the macro the oscillator fired an off-time of 50 ns in a buck burst. Comparator outputs and stack nodes of the phase latch had no static drive, and the simulator left them far outside the rails.
+     - serious
+     - ``osc`` redrawn with three ramps, full-swing comparator outputs with keepers and every stack node held while its gate is off (``doc/notes/osc-floating-nodes.md``).
+     - ``osc_block_timing`` at every corner (see 2), ``valley_buck`` at tt.
+   * - D3
+     - After a 100 us VSTOR ramp VREF peaked at 2.32 V and was still 43 mV high at 1 ms, and BIAS_OK rose inside the overshoot, so the loop would have driven the output towards VREF/0.8. The start-up lifted PG while NG lagged, and the core then ran at nine times its current.
+     - serious
+     - ``bias_gen`` lifts NG together with PG, to just below its final value, so VREF always rises from below (``doc/notes/vref-startup-overshoot.md``).
+     - Rows ``startup_overshoot``, ``startup_run_hold``, ``startup_overshoot_1ms``, ``startup_overshoot_5ms`` and ``start_from_zero_state_overshoot`` at every corner: RESULT_OVERSHOOT.
+   * - D4
+     - The mode and STARTED latches flipped inside one time step with steady inputs, so a buck burst pulsed the boost switch. The flip is numerical.
+     - serious
+     - Every sign-off run uses trtol 3 in place of ngspice's 7, chosen from eight runs of the same deck (``doc/notes/ctrl_logic-latch-time-step.md``); ``valley_buck`` and ``mode_sweep`` keep failing on a boost pulse in buck mode.
+     - ``valley_buck`` and ``mode_sweep`` at tt: RESULT_LATCH.
+   * - D5
+     - ``mode_sweep`` took 14 minutes of CPU, over the 10 allowed. The bench inductor had no loss but 0.3 ohm, so the switch nodes rang at 13 MHz for hundreds of microseconds after each burst, and those gaps took 38 % of the time points.
+     - minor
+     - The inductor model has 20 kohm across it for core loss (Q near 25 at 13 MHz, still 20 at 100 kHz), the buck level of ``mode_sweep`` moved from 2.35 V to 2.60 V (half as many pulses in that burst), and the run stops four pulses into its last burst.
+     - CPU table in ``benches/README.md``.

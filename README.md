@@ -1,0 +1,87 @@
+# falbuck
+
+falbuck is a PFM buck-boost regulator macro for SKY130. It holds a 1.5 V rail for the digital core of a body-worn sensor chip at up to 1 mA, from a harvester or cell at 0.5 V to 3.0 V. The controller runs from a 2.5 V to 3.3 V storage rail (VSTOR), draws about 80 nA when the regulator rests, and uses the kit's 5 V devices (g5v0d10v5) throughout. The inductor, output capacitor and Schottky diodes are outside the macro.
+
+The output is valley-regulated. When the divided output falls to VREF, the feedback comparator raises EN, the control logic sets RUN, and an enable-gated oscillator starts at once with an on-time. Below 2.2 V in, the buck transmission gate and the boost switch conduct together, and the inductor resets through both diodes in the off-time, so it resets at any input. Above 2.2 V in only the buck switch pulses. The burst ends at the first on-time that finishes with EN low. The on-time is the charge time of a gate-oxide capacitor from a current VREF/R up to a tap of the same resistor, so it depends only on R and C.
+
+```
+                  VSTOR (2.5 to 3.3 V)
+                    |
+   +----------------+------------------------------------------------+
+   |  reg_core: bias_gen -> vref (4-bit trim, RC filter) --VREF--+   |
+   |            fb_divider (0.8) --FB--> fb_comp ----EN----+     |   |
+   |                         BIAS_OK ------------------+   |     |   |
+   |                                                   v   v     v   |
+   |  osc (RUN-gated, t_on = k R C) --PHI--> ctrl_logic (RUN, mode  |
+   |    | VREFB, bias                          and limit latches)    |
+   |    +--> mode_comp (VIN vs 2.2 V) --BUCK-->    |  ON, ONBB        |
+   |    +--> ilim (150 mA, sense fingers) --ILIM-->|                 |
+   |                                               v                 |
+   |                                     drivers -> power_switches   |
+   +---------------------------------------------|---------|---------+
+  VIN --1R--> VIN pin -- TG buck switch -- LX1 --L 10u-- LX2 -- boost NMOS -- VSS
+                                            |             |
+                                     D1 (VSS->LX1)   D2 (LX2->VOUT) -- VOUT -- 10 uF, load
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Getting started
+
+On a machine with the tools below:
+
+    make         # netlists from the xschem sources, then the buck-boost valley at typical
+    make test    # unit tests, then the sign-off of every configuration in signoff/ (CI runs this)
+
+`make review` runs the design-review runs recorded in `doc/design_review.rst`, and `make cpu` measures each sign-off bench's CPU time at tt.
+
+Tools the project needs:
+
+| Tool | Use |
+|---|---|
+| `signoff` | the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in `signoff/pending`. |
+| xschem | netlists the leaf cells |
+| ngspice | every simulation, one thread a run |
+| SKY130 (`$PDK_ROOT/sky130A`) | device models and the xschem symbols |
+| Python 3 with NumPy | trim procedure, command benches and their measurements |
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `xschem/` | leaf cells, one a file, and `xschem/logic/` with the gates of the control logic |
+| `spice/` | `reg_core` and the top level `falbuck`, hand-written above the leaf cells, and the bench models of the external parts |
+| `benches/` | plain ngspice decks, and `benches/README.md` with their CPU times |
+| `falbuck/` | production trim (`trim.py`), command benches (`benches.py`), ngspice runner and waveform measurements |
+| `signoff/` | the locked limits, the sign-off configuration and the list of open items (`pending`) |
+| `doc/` | design review, trim procedure and the notes on design failures |
+| `tests/` | unit tests of the Python code |
+
+## Ports
+
+| Port | Direction | Range | Function |
+|---|---|---|---|
+| VIN | power in | 0.5 to 3.0 V, never above VSTOR | harvester or cell, behind its source resistance |
+| LX1 | power | -0.4 V to VIN | buck switch to the inductor and D1 |
+| LX2 | power | 0 to VOUT + 0.4 V | boost switch to the inductor and D2 |
+| VOUT | in | 1.44 to 1.56 V | output sense, through the 0.8 divider |
+| VSTOR | supply | 2.5 to 3.3 V | controller and drivers |
+| VSS | ground | | one ground |
+| TRIM[3:0] | in, VSTOR levels | | trim code, 1000 at reset |
+
+## External parts
+
+Every bench uses the models in `spice/external_parts.spice`.
+
+| Part | Model |
+|---|---|
+| Source | 1 ohm in series with VIN |
+| Inductor | 10 uH with 0.3 ohm series resistance (Q of 20 at 100 kHz), and 20 kohm across it for the core loss at the 13 MHz ringing of the switch nodes (Q near 25 there) |
+| Output capacitor | 10 uF with 20 mohm ESR |
+| D1, D2 | Schottky diode: IS 1.1 uA, N 1.0, RS 0.05 ohm, so 0.30 V at 100 mA and 27 C; EG 0.55 eV and XTI 2, so the reverse leakage (IS) grows about 19 times by 70 C; CJO 20 pF, VJ 0.4 V, M 0.5; BV 20 V |
+
+## Trim
+
+Production trim turns one VREF reading at 27 C, taken at code 1000, into a code, and rejects a part whose code would fall outside 0000 to 1111. The procedure is in `doc/trim.md`, and `python3 -m falbuck.trim 1.1952` prints the code. Every trimmed bench calls this same procedure.
