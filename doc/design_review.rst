@@ -19,12 +19,12 @@ Findings on the plan
      - One EN signal powered the timer and the limit and reset the oscillator. EN falling 0.2 us into an on-time at 2.1 V in would leave the switch on with nothing to end the pulse, or cut it to a runt.
      - serious
      - A RUN flip-flop in ``ctrl_logic`` is set by EN and cleared only when PHI falls with EN low. RUN powers ``osc``, ``mode_comp`` and ``ilim``. BIAS_OK low holds RUN, the oscillator phase and the limit latch clear.
-     - ``make review-burst-ends`` (bench ``burst_ends``, 2.1 V in, 5 mA, tt): RESULT_BURST_ENDS. ``make review-powerup`` (bench ``powerup_latches``): RESULT_POWERUP. ``logic_block_sequence`` at every corner: 0 of 23 checks wrong.
+     - ``make review-burst-ends`` (bench ``burst_ends``, 2.1 V in, 5 mA, tt): fails. In a 500 us run the last on-time of the second burst ended after 0.53 us, 0.79 of the median, inside one 37 ns time step, and RUN cleared at that fall of PHI as designed. Both bursts of the run ended with EN falling in an off-time, so the case itself was not reached. The same run showed ON rising again for 10 ns at the end of a current-limited on-time. Both are open in ``signoff/pending`` (``burst_end_runt``, ``limit_clear_race``). ``make review-powerup`` (bench ``powerup_latches``): met. RUN cleared 7.4 ns after the start, and the switch gates never rose above 0.27 V nor the inductor current above 0.76 mA, both only in the first 20 ns while the forced nodes settle. BIAS_OK rose at 652 us, and switching began after it. ``logic_block_sequence`` at every corner: 0 of 23 checks wrong.
    * - 2
      - A timer charged from the bias generator to a MOS threshold spreads about 3 to 1, so the on-time could fall to 0.32 us and the stage could not carry 1 mA.
      - serious
      - The on-time is the charge of a gate-oxide capacitor from VREF/R to a tap of the same resistor string (``osc``), so only R and C spread.
-     - Rows ``on_time`` and ``first_on_time`` (``osc_block_timing``) at every corner: RESULT_ONTIME. ``make review-load`` (``valley_bb_0p5``, 0.5 V in, 1 mA, tt): RESULT_LOAD.
+     - Rows ``on_time`` and ``first_on_time`` (``osc_block_timing``) at every corner: RESULT_ONTIME. ``make review-load`` (``valley_bb_0p5``, 0.5 V in, 1 mA, tt): valley 1.4951 V. VOUT sampled before each on-time rose 0.04 mV from pulse 5 to pulse 20 under the 1 mA load, so at 0.5 V in the stage just carries 1 mA.
    * - 3
      - A precharge to 1.51 V started the valley benches inside the hysteresis window, so a wrong upper trip could pass.
      - serious
@@ -34,7 +34,7 @@ Findings on the plan
      - At 1.2 V in and slow_cold the transmission gate had about 33 ohm, because both halves carried body effect.
      - serious
      - The PMOS n-well follows the higher of VINP and LX1 through two small PMOS switches (``power_switches``).
-     - ``make review-switch`` (``switch_block_ron``, VSTOR 2.5 V): RESULT_SWITCH.
+     - ``make review-switch`` (``switch_block_ron``, VSTOR 2.5 V): transmission gate 0.68, 1.39 and 0.78 ohm at 0.6, 1.2 and 2.5 V in at tt, 0.67, 1.97 and 0.77 ohm at slow_cold, 0.71, 1.11 and 0.81 ohm at fast_hot. Boost switch 0.34, 0.33 and 0.37 ohm.
    * - 5
      - The VREF budget missed the drift left by trimming a mismatch error, and four bits around 1000 reach only +7 LSB.
      - serious

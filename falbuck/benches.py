@@ -140,6 +140,7 @@ def valley_bench(environment, vin, buck):
         ".control",
         "save v(vout) v(xdut.en) v(xdut.phi) v(xdut.gb) v(xdut.vref)",
         f"stop when v(xdut.en) > {half}",
+        f"stop when v(xdut.phi) > {half}",
         "tran 1u 3m 0 1u",
         f"let stop_at = time[length(time) - 1] + {window_us}u",
         "delete all",

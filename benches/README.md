@@ -16,7 +16,7 @@ User CPU seconds of one run at tt, measured once with `make cpu` (`signoff sim .
 | `valley_bb` | 280.2 | 3 |
 | `valley_buck` | 255.4 | 3 |
 | `mode_sweep` | 414.9 | 1 (tt) |
-| `start_empty` | CPU_START_EMPTY | 3 |
+| `start_empty` | 386.3 | 3 |
 | `logic_block_sequence` | 9.3 | 3 |
 | `osc_block_timing` | 44.0 | 3 |
 | `ilim_block_trip` | 42.0 | 3 |
@@ -24,6 +24,6 @@ User CPU seconds of one run at tt, measured once with `make cpu` (`signoff sim .
 | `vref_block_dcstart` | 21.0 | 3 |
 | `vref_block_overshoot` | 31.4 | 3 |
 
-Taking the tt figure for every corner, CI needs about CPU_TOTAL s of CPU (CPU_HOURS hours), spread over the machine's cores. No run takes more than 10 minutes; `mode_sweep` is the longest at about 7. The corner runs were not timed one by one, and slow_cold runs take longer than tt.
+Taking the tt figure for every corner, CI needs about 4900 s of CPU (1.4 hours), spread over the machine's cores. At tt no run takes more than 10 minutes; `mode_sweep` is the longest at about 7. The corner runs were not timed one by one, and slow_cold runs take longer than tt.
 
-The review runs are not part of CI. At tt `powerup_latches` took 97 s, `valley_bb_0p5` 393 s and `burst_ends` REVIEW_BURST_CPU s.
+The review runs are not part of CI. At tt `powerup_latches` took 42 s, `valley_bb_0p5` 393 s and `burst_ends` 476 s. `switch_block_ron` was not timed.
