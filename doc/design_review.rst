@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by readers who had only the requirements and the plan, and who worked concrete failing cases through it. A second reading of the plan added six cases. Each case is kept here with its fix and the run that covers it. Results name the run that made them; "tt" alone means the typical corner of the sign-off configuration (tt, 2.9 V, 27 C).
+The plan was reviewed before design by readers who had only the requirements and the plan, and who worked concrete failing cases through it. A second reading of the plan added six cases. Each case is kept here with its fix and the run that covers it. Row results are from the sign-off run in CI on commit 7138ff0 (2026-12-22, schematic netlists). The review runs (``make review``) were made on 2026-12-22 with the same commands as the make targets. "tt" alone means the typical corner of the sign-off configuration (tt, 2.9 V, 27 C).
 
 Findings on the plan
 --------------------
@@ -24,7 +24,7 @@ Findings on the plan
      - A timer charged from the bias generator to a MOS threshold spreads about 3 to 1, so the on-time could fall to 0.32 us and the stage could not carry 1 mA.
      - serious
      - The on-time is the charge of a gate-oxide capacitor from VREF/R to a tap of the same resistor string (``osc``), so only R and C spread.
-     - Rows ``on_time`` and ``first_on_time`` (``osc_block_timing``) at every corner: RESULT_ONTIME. ``make review-load`` (``valley_bb_0p5``, 0.5 V in, 1 mA, tt): valley 1.4951 V. VOUT sampled before each on-time rose 0.04 mV from pulse 5 to pulse 20 under the 1 mA load, so at 0.5 V in the stage just carries 1 mA.
+     - Rows ``on_time`` and ``first_on_time`` (``osc_block_timing``) at every corner: on-time 0.652, 0.694 and 0.597 us, first on-time 0.663, 0.707 and 0.615 us, off-time 1.307, 1.387 and 1.207 us at tt, slow_cold and fast_hot. ``make review-load`` (``valley_bb_0p5``, 0.5 V in, 1 mA, tt): valley 1.4951 V. VOUT sampled before each on-time rose 0.04 mV from pulse 5 to pulse 20 under the 1 mA load, so at 0.5 V in the stage just carries 1 mA.
    * - 3
      - A precharge to 1.51 V started the valley benches inside the hysteresis window, so a wrong upper trip could pass.
      - serious
@@ -39,7 +39,7 @@ Findings on the plan
      - The VREF budget missed the drift left by trimming a mismatch error, and four bits around 1000 reach only +7 LSB.
      - serious
      - LSB 0.4 %, codes -8 to +7 LSB, raw spread set by device area, and the trim procedure rejects a part whose code falls outside 0000 to 1111.
-     - Row ``vref_trimmed`` (20 mismatch samples at each corner): RESULT_VREF. Trim tests in ``tests/test_trim.py`` (both clamps, garbled input).
+     - Row ``vref_trimmed`` (20 mismatch samples at each corner): 1.1978 to 1.2017 V (tt), 1.1912 to 1.1995 V (slow_cold) and 1.1950 to 1.2028 V (fast_hot), codes 3 to 15. Trim tests in ``tests/test_trim.py`` (both clamps, garbled input).
    * - 6
      - ``mode_sweep`` as a slow ramp would have run over 30 minutes.
      - serious
@@ -49,7 +49,7 @@ Findings on the plan
      - The comparator never sees a step at FB (0.08 mV/us at 1 mA), so a delay specified on a step says nothing of the undershoot.
      - minor
      - The delay is specified and measured on the 0.08 mV/us ramp.
-     - ``hyst`` prints ``delay_us`` at every corner: RESULT_DELAY.
+     - ``hyst`` prints ``delay_us`` at every corner: 26.6, 37.1 and 26.5 us at tt, slow_cold and fast_hot.
    * - 8
      - The TG PMOS is weakest at fast_hot, not slow_cold.
      - minor
@@ -59,7 +59,7 @@ Findings on the plan
      - A 400 us filter leaves too little of the 2 ms start-up row.
      - minor
      - Filter time constant about 130 us at tt.
-     - Row ``startup``: RESULT_STARTUP.
+     - Row ``startup``: 1.13, 1.24 and 1.31 ms at tt, slow_cold and fast_hot.
 
 Cases from the second reading
 -----------------------------
@@ -77,7 +77,7 @@ Cases from the second reading
      - Powering up with VOUT at 0 V, EN is high before the hold ends, so a RUN set only by EN rising never sets and the regulator stays off.
      - serious
      - The RUN flip-flop is set by the level of EN (through its asynchronous set) whenever BIAS_OK is true.
-     - Row ``start_from_empty`` (bench ``start_empty``, 0.6 V in, 1.5 kohm load, VOUT from 0 V): RESULT_EMPTY. ``logic_block_sequence`` raises BIAS_OK with EN already high.
+     - Row ``start_from_empty`` (bench ``start_empty``, 0.6 V in, 1.5 kohm load, VOUT from 0 V): BIAS_OK at 626, 701 and 676 us, then 31, 29 and 33 pulses in 60 us and VOUT up 35.0, 33.0 and 40.8 mV at tt, slow_cold and fast_hot. ``logic_block_sequence`` raises BIAS_OK with EN already high.
    * - A2
      - The macro has no port through which production can measure VREF, and a plain pad would load the 30 nA reference.
      - serious
@@ -92,17 +92,17 @@ Cases from the second reading
      - The mode threshold had no tolerance and was checked only at typical. A trip 25 % low at fast_hot would let buck mode run at 1.7 V in and lose regulation.
      - serious
      - ``mode_comp`` takes its threshold from VREFB, the oscillator's buffered copy of VREF, over a matched resistor divider. ``valley_buck`` fails if the boost switch pulses after the first cycle.
-     - Rows ``mode_trip_rising`` and ``mode_trip_falling`` at every corner: RESULT_MODE. Mismatch at every corner is not run yet (listed).
+     - Rows ``mode_trip_rising`` and ``mode_trip_falling`` at every corner: rising trip 2.241, 2.280 and 2.184 V sampled 0.3 us after RUN, 2.244, 2.247 and 2.244 V under a burst, falling trip 2.164, 2.165 and 2.163 V at tt, slow_cold and fast_hot. Mismatch at every corner is not run yet (listed).
    * - A5
      - A start-up shown only on a fast ramp can rest on capacitive coupling, and a harvester may charge VSTOR over seconds.
      - serious
      - The start-up path of ``bias_gen`` works at DC.
-     - Row ``start_from_zero_state`` (``vref_block_dcstart``, VSTOR steady, core forced to its zero-current state): RESULT_DCSTART.
+     - Row ``start_from_zero_state`` (``vref_block_dcstart``, VSTOR steady, core forced to its zero-current state): 6.7, 105 and 0.96 ms at tt, slow_cold and fast_hot.
    * - A6
      - A short ripple run lets the filter hide a rectified shift of the core.
      - minor
      - ``psrr`` applies the ripple for 1.6 ms (five time constants at slow_cold) from a settled start and takes the peak over the whole run.
-     - Row ``vref_ripple``: RESULT_PSRR.
+     - Row ``vref_ripple``: 0.43, 0.39 and 0.48 mV at tt, slow_cold and fast_hot (VSTOR 2.9 V).
 
 Failures found in design
 ------------------------
@@ -130,12 +130,12 @@ Failures found in design
      - After a 100 us VSTOR ramp VREF peaked at 2.32 V and was still 43 mV high at 1 ms, and BIAS_OK rose inside the overshoot, so the loop would have driven the output towards VREF/0.8. The start-up lifted PG while NG lagged, and the core then ran at nine times its current.
      - serious
      - ``bias_gen`` lifts NG together with PG, to just below its final value, so VREF always rises from below (``doc/notes/vref-startup-overshoot.md``).
-     - Rows ``startup_overshoot``, ``startup_run_hold``, ``startup_overshoot_1ms``, ``startup_overshoot_5ms`` and ``start_from_zero_state_overshoot`` at every corner: RESULT_OVERSHOOT.
+     - Rows ``startup_overshoot``, ``startup_run_hold``, ``startup_overshoot_1ms``, ``startup_overshoot_5ms`` and ``start_from_zero_state_overshoot`` at every corner: at most 0.001 mV on the 100 us and 1 ms ramps and in the start from the zero-current state, 5.8 mV on the 5 ms ramp (fast_hot); RUN peaks at 0.40, 0.49 and 0.20 V at tt, slow_cold and fast_hot early in the ramp, against 0.5 V.
    * - D4
      - The mode and STARTED latches flipped inside one time step with steady inputs, so a buck burst pulsed the boost switch. The flip is numerical.
      - serious
      - Every sign-off run uses trtol 3 in place of ngspice's 7, chosen from eight runs of the same deck (``doc/notes/ctrl_logic-latch-time-step.md``); ``valley_buck`` and ``mode_sweep`` keep failing on a boost pulse in buck mode.
-     - ``valley_buck`` and ``mode_sweep`` at tt: RESULT_LATCH.
+     - ``valley_buck`` and ``mode_sweep`` at tt: ``valley_buck`` 1.4966 V and ``mode_sweep`` 1.4951 to 1.4966 V at tt, with no boost pulse after the first cycle of a buck burst.
    * - D5
      - ``mode_sweep`` took 14 minutes of CPU, over the 10 allowed. The bench inductor had no loss but 0.3 ohm, so the switch nodes rang at 13 MHz for hundreds of microseconds after each burst, and those gaps took 38 % of the time points.
      - minor

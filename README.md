@@ -26,7 +26,37 @@ The output is valley-regulated. When the divided output falls to VREF, the feedb
 
 ## Results
 
-RESULTS_TABLE
+The figures below are from the sign-off run in CI on commit 7138ff0 (2026-12-22), on the schematic netlists with no layout extracted. Its verdict was SIGNOFF OPEN: every row that failed is on the list in `signoff/pending`. "Worst" is the worst value over the corners and mismatch samples the row runs.
+
+| Row | Limit | Worst | At | Status |
+|---|---|---|---|---|
+| `iq_standby` | at most 250 nA | 81.5 nA | tt, 3.3 V | met (stretch 120 nA met) |
+| `vref_trimmed` | 1.182 to 1.218 V | 1.1912 V | slow_cold, 60 samples from 1.1912 to 1.2028 V | met |
+| `vref_ripple` | at most 5 mV | 0.48 mV | fast_hot | met |
+| `startup` | at most 2 ms | 1.31 ms | fast_hot | met |
+| `function_tt` | 1.44 to 1.56 V | 1.4951 V | tt, three bursts at 2.10, 2.60 and 2.10 V in | met |
+| `valley_buckboost` | 1.44 to 1.56 V | 1.4928 V | slow_cold | open: no value at fast_hot |
+| `valley_buck` | 1.44 to 1.56 V | 1.4937 V | slow_cold | open: no value at fast_hot |
+| `hysteresis` | 20 to 40 mV | 25.1 mV | slow_cold | met |
+| `eff_buck`, `eff_buckboost`, `model_agreement` | | | | open: the cycle model is not built |
+| `logic_bench`, `logic_reset`, `flow_*` | | | | open: the configuration register is not built |
+
+The project's own rows:
+
+| Row | Limit | Worst | At | Status |
+|---|---|---|---|---|
+| `output_charge_buckboost`, `output_charge_buck` | rise from pulse 5 to 20 at least 0 | 1.47 mV, 25.3 mV | tt | open: no value at fast_hot |
+| `start_from_empty` | VOUT rise at least 20 mV | 33.0 mV | slow_cold | met |
+| `logic_sequence` | 0 errors | 0 | every corner | met |
+| `on_time`, `first_on_time` | 0.57 to 0.73 us | 0.597 us, 0.707 us | fast_hot, slow_cold | met |
+| `off_time` | at least 1.1 us | 1.207 us | fast_hot | met |
+| `current_limit_buckboost`, `current_limit_buck` | 112.5 to 187.5 mA | 141.2 mA, 165.3 mA | slow_cold, fast_hot | met |
+| `mode_trip_rising`, `mode_trip_falling` | 2.0 to 2.4 V | 2.280 V, 2.163 V | slow_cold, fast_hot | met |
+| `start_from_zero_state` | at most 150 ms | 105 ms | slow_cold | met |
+| `startup_overshoot`, `startup_overshoot_1ms`, `startup_overshoot_5ms`, `start_from_zero_state_overshoot` | at most 12 mV | 0.001, 0, 5.8, 0.0003 mV | | met |
+| `startup_run_hold` | RUN at most 0.5 V | 0.485 V | slow_cold | met |
+
+At fast_hot the feedback comparator's output EN never reaches half of VSTOR once the first pulse has started, so the valley benches find no burst. The output stays inside its limits there (1.488 V in buck-boost, at least 1.491 V in buck), but EN is not a clean logic level (`doc/notes/fb_comp-en-swing-hot.md`). The design review runs and their results are in `doc/design_review.rst`, and the CPU time of each bench in `benches/README.md`.
 
 ## Getting started
 
