@@ -139,5 +139,5 @@ Failures found in design
    * - D5
      - ``mode_sweep`` took 14 minutes of CPU, over the 10 allowed. The bench inductor had no loss but 0.3 ohm, so the switch nodes rang at 13 MHz for hundreds of microseconds after each burst, and those gaps took 38 % of the time points.
      - minor
-     - The inductor model has 20 kohm across it for core loss (Q near 25 at 13 MHz, still 20 at 100 kHz), the buck level of ``mode_sweep`` moved from 2.35 V to 2.60 V (half as many pulses in that burst), and the run stops four pulses into its last burst.
+     - The inductor model has 20 kohm across it for core loss (Q near 25 at 13 MHz, still 20 at 100 kHz), the buck level of ``mode_sweep`` moved from 2.35 V to 2.60 V (21 pulses in that burst instead of 34), and the run stops four pulses into its last burst.
      - CPU table in ``benches/README.md``.

@@ -12,4 +12,4 @@ The bench inductor was 10 uH with 0.3 ohm in series and nothing else. After each
 
 The inductor model has 20 kohm across it for the core loss, a Q near 25 at the ringing frequency. At 100 kHz its Q stays 20, as the specification gives, and the loss at the switching rate is under 1 % of the output power. The gaps then took 1306 and 1297 points, and the run 25910 points in all.
 
-The two bursts still took most of the time, so the bench moved its buck level from 2.35 V to 2.60 V, which halves the pulses of that burst, and stops four pulses into the last burst, once its valley has passed (the valley of each burst falls inside its first on-time). The mode trips themselves are judged by `mode_trip_rising` and `mode_trip_falling`. The CPU time of the present bench is in `benches/README.md`.
+The two bursts still took most of the time, so the bench moved its buck level from 2.35 V to 2.60 V, which cuts that burst from 34 pulses to 21, and stops four pulses into the last burst, once its valley has passed (the valley of each burst falls inside its first on-time). The mode trips themselves are judged by `mode_trip_rising` and `mode_trip_falling`. The CPU time of the present bench is in `benches/README.md`.
