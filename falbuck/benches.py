@@ -18,6 +18,7 @@ TEST_TEMP = 27
 PRECHARGE_V = 1.58
 LOAD_A = 1e-3
 HOLD_V = 1.60
+CYCLE_US = 1.95
 
 DUT = f"""
 .include "{ROOT}/spice/external_parts.spice"
@@ -130,7 +131,7 @@ def vref_bench(environment):
 def valley_bench(environment, vin, buck):
     code = production_trim(environment)
     half = environment.vdd / 2
-    window_us = 20 * 1.95 * 1.25
+    window_us = 20 * CYCLE_US * 1.25
     body = "\n".join([
         DUT, OP_GUESS, POWER_STAGE, trim_sources(code, environment.vdd),
         f"vstor vstor 0 {environment.vdd}",
@@ -185,7 +186,7 @@ def mode_sweep_bench(environment, levels=(2.10, 2.60, 2.10), edge_us=2, delay_us
         corners += [f"$&step{index}", level, f"$&edge{index}", levels[index + 1]]
         control += ["alter @vinsrc[pwl] = [ " + " ".join(map(str, corners + [1, levels[index + 1]])) + " ]",
                     "delete all", f"stop when v(xdut.en) > {half}", "resume"]
-    control += [f"let finish = time[length(time) - 1] + {last_pulses * 1.95}u", "delete all", "stop when time > $&finish",
+    control += [f"let finish = time[length(time) - 1] + {last_pulses * CYCLE_US}u", "delete all", "stop when time > $&finish",
                 "resume", "set wr_singlescale", "set wr_vecnames",
                 "wrdata sweep.dat v(vout) v(xdut.en) v(xdut.phi) v(xdut.gb) v(vin)"]
     body = "\n".join([
@@ -322,7 +323,10 @@ def powerup_latch_bench(environment, start_v=1.5, vin=0.6):
     drive = numpy.maximum.reduce([table["v(xdut.gb)"], table["v(xdut.gtn)"], table["v(vin)"] - table["v(xdut.gtp)"]])
     print(f"bias_ok_us = {ready[0] * 1e6:.6g}")
     print(f"vstor_at_bias_ok_v = {waveform.at(time, table['v(vstor)'], ready[0])[0]:.6g}")
-    print(f"run_cleared_ns = {waveform.crossings(time, table['v(xdut.run)'], 0.1 * start_v, 'fall')[0] * 1e9:.6g}")
+    cleared = waveform.crossings(time, table["v(xdut.run)"], 0.1 * start_v, "fall")
+    if not len(cleared):
+        raise MeasurementError("RUN was never cleared")
+    print(f"run_cleared_ns = {cleared[0] * 1e9:.6g}")
     print(f"gate_drive_max_v = {drive[before].max():.6g}")
     print(f"inductor_current_max_ma = {abs(table['i(vsense)'][before]).max() * 1e3:.6g}")
 

@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 # Lines that make a run worthless. A stop on a breakpoint prints "simulation interrupted", which is wanted.
 FATAL = re.compile(r"(?im)^\s*(error\b|fatal\b)|simulation\(s\) aborted|interrupted due to error|timestep too small|"
                    r"singular matrix|no such vector|unable to open|too (few|many) parameters|could not find a valid modelname|"
-                   r"ic on non-existent node")
+                   r"(ic|nodeset) on non-existent node")
 
 
 class SimulationError(Exception):

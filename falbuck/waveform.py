@@ -151,7 +151,10 @@ def start_from_empty(time, vout, bias_ok, phi, vdd, least_pulses=20):
         raise MeasurementError("BIAS_OK never rose")
     # BIAS_OK rises in a few ns and PHI follows within the same step, so PHI must only
     # stay low while BIAS_OK is still clearly low
-    leaving = crossings(time, bias_ok, 0.1 * vdd, "rise")[0]
+    leaving = crossings(time, bias_ok, 0.1 * vdd, "rise")
+    if not len(leaving):
+        raise MeasurementError("BIAS_OK did not start low")
+    leaving = leaving[0]
     early = crossings(time, phi, half, "rise")
     if numpy.any(early < leaving) or phi[0] >= half:
         raise MeasurementError("the oscillator pulsed while BIAS_OK was low")
