@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design by readers who had only the requirements and the plan, and who worked concrete failing cases through it. A second reading of the plan added six cases. Each case is kept here with its fix and the run that covers it. Row results are from the sign-off run in CI on commit 7138ff0 (2026-12-22, schematic netlists). The review runs (``make review``) were made on 2026-12-22 with the same commands as the make targets. "tt" alone means the typical corner of the sign-off configuration (tt, 2.9 V, 27 C).
+The plan was reviewed before design by readers who had only the requirements and the plan, and who worked concrete failing cases through it. A second reading of the plan added six cases. Each case is kept here with its fix and the run that covers it. Row results are from the sign-off run in CI on commit 7b2f298 (2026-12-22, schematic netlists). The review runs (``make review``) were made on 2026-12-22 with the same commands as the make targets. "tt" alone means the typical corner of the sign-off configuration (tt, 2.9 V, 27 C).
 
 Findings on the plan
 --------------------
