@@ -40,6 +40,24 @@ class Environment:
                 raise SimulationError(f"{path} does not exist")
 
 
+def step_cap(gates, step_ns=2):
+    """Bench clock that forces a time point at least every step_ns while any gate node is above 0.3 V.
+
+    Quiet stretches then keep their long steps, while a burst runs at the small step that
+    keeps the latches honest. The clock reads the gates through XSPICE inputs, which draw
+    no current, and drives only its own resistor.
+    """
+    period_ns = 4 * step_ns
+    lines = [f".model step_clock d_osc(cntl_array=[0 0.2 0.3 10] freq_array=[1e3 1e3 {1e3 / period_ns:g}e6 {1e3 / period_ns:g}e6] "
+             "duty_cycle=0.5 init_phase=0)",
+             f".model step_dac dac_bridge(out_low=0 out_high=1 t_rise={step_ns}n t_fall={step_ns}n)"]
+    for index, gate in enumerate(gates):
+        lines += [f"astepclk{index} {gate} stepclk{index} step_clock",
+                  f"astepdac{index} [stepclk{index}] [stepnode{index}] step_dac",
+                  f"rstep{index} stepnode{index} 0 1meg"]
+    return "\n".join(lines)
+
+
 def deck(environment, title, body, temp=None):
     """A whole deck: models and cells from signoff, then the body. temp overrides the corner's temperature."""
     lines = [f"* {title}", f'.include "{environment.header}"', f'.include "{environment.netlist}"']
