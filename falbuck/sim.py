@@ -110,12 +110,13 @@ def read_table(path, names):
     if len(lines) < 3:
         raise SimulationError(f"{path} holds no data")
     header = lines[0].split()
+    rows = [line.split() for line in lines[1:]]
+    if any(len(row) != len(header) for row in rows):
+        raise SimulationError(f"{path}: rows do not match its header of {len(header)} columns")
     try:
-        data = numpy.array([[float(word) for word in line.split()] for line in lines[1:]])
+        data = numpy.array([[float(word) for word in row] for row in rows])
     except ValueError:
         raise SimulationError(f"{path} has a line that is not numbers") from None
-    if data.ndim != 2 or data.shape[1] != len(header):
-        raise SimulationError(f"{path}: rows do not match its header of {len(header)} columns")
     lowered = [word.lower() for word in header]
     table = {}
     for name in names:

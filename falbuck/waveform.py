@@ -199,3 +199,28 @@ def burst_ends(time, en, phi, run, vdd, tolerance=0.9):
         if at(time, phi, before[-1])[0] >= half:
             inside += 1
     return {"ends": len(ends), "en_fall_in_on_time": inside, "shortest_on_time_share": shortest}
+
+
+def unexplained_changes(time, state, sets, resets, vdd, window=50e-9):
+    """Edges of a static latch's output that none of its inputs allowed.
+
+    The output of a NAND latch rises only while one of its own gate's other inputs (sets) is low,
+    and falls only while one of the other gate's inputs (resets) is low. Each edge of state must
+    find such an input below half of vdd at some time point within window before it. Returns the
+    times of the edges that don't: a latch flipped by the simulator with its inputs steady.
+    """
+    time, state, *inputs = _checked(time, state, *sets, *resets)
+    half = vdd / 2
+    lows = [value < half for value in inputs]
+    set_lows, reset_lows = lows[:len(sets)], lows[len(sets):]
+    if not set_lows or not reset_lows:
+        raise ValueError("a latch needs at least one set and one reset input")
+    found = []
+    for edge, allowed in (("rise", set_lows), ("fall", reset_lows)):
+        for moment in crossings(time, state, half, edge):
+            near = (time >= moment - window) & (time <= moment + 1e-12)
+            # the time point just after the crossing belongs to it too
+            near[numpy.searchsorted(time, moment)] = True
+            if not any(numpy.any(low[near]) for low in allowed):
+                found.append(float(moment))
+    return sorted(found)

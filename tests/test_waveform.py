@@ -49,7 +49,8 @@ class ValleyTest(unittest.TestCase):
         # coast 0.08 V in 0.8 ms, then the first pulse adds 0.2 mV at once
         self.assertAlmostEqual(result["valley_v"], 1.50, delta=1e-4)
         self.assertAlmostEqual(result["en_rise_us"], 800.0, delta=0.1)
-        self.assertGreaterEqual(result["pulses"], 20)
+        # one pulse every 2 us from 800 us to the end at 900 us
+        self.assertEqual(result["pulses"], 50)
 
     def test_rise_is_per_pulse_net_of_load(self):
         # 15 pulses of 0.2 mV less 15 periods of 0.2 mV/us load... here 0.1 V/ms over 30 us is 3 mV
@@ -104,10 +105,6 @@ class ValleyTest(unittest.TestCase):
             waveform.valley(time, vout, en, phi, VDD)
         with self.assertRaises(MeasurementError):
             waveform.valley(time[::-1], vout, en, phi, VDD)
-
-
-if __name__ == "__main__":
-    unittest.main()
 
 
 def sweep(levels=(2.10, 2.35, 2.10), boost_in=None, end=1.0e-3):
@@ -211,7 +208,7 @@ class StartFromEmptyTest(unittest.TestCase):
             waveform.start_from_empty(time, vout, phi, bias_ok, VDD)
 
 
-def bursts_with_ends(en_falls=(104.3e-6, 151.0e-6), cut=None, end=200e-6):
+def bursts_with_ends(en_falls=(104.3e-6, 151.0e-6), cut=None, end=200e-6, shorten=None):
     """Bursts from 100 and 140 us; EN falls at the times given, RUN clears at the end of the on-time then running or next."""
     time = numpy.arange(0, end, 0.01e-6)
     en = numpy.zeros_like(time)
@@ -227,6 +224,11 @@ def bursts_with_ends(en_falls=(104.3e-6, 151.0e-6), cut=None, end=200e-6):
         phi[running & ((time - start) % PERIOD < PERIOD / 3)] = VDD
     if cut is not None:
         phi[(time >= cut) & (time < cut + 0.5e-6)] = 0.0
+    if shorten is not None:
+        # the last on-time of the run loses that share of its width at its end
+        last = numpy.nonzero(phi > 0)[0][-1]
+        width = round(PERIOD / 3 / 0.01e-6)
+        phi[last - round(shorten * width) + 1:last + 1] = 0.0
     return time, en, phi, run
 
 
@@ -247,9 +249,70 @@ class BurstEndTest(unittest.TestCase):
         with self.assertRaisesRegex(MeasurementError, "runt"):
             waveform.burst_ends(*bursts_with_ends(cut=104.2e-6), VDD)
 
+    def test_shortest_share_known_answer(self):
+        # the last on-time of the run is 6 % short, which is no runt yet
+        result = waveform.burst_ends(*bursts_with_ends(shorten=0.06), VDD)
+        self.assertAlmostEqual(result["shortest_on_time_share"], 0.94, delta=0.005)
+
+    def test_runt_in_the_last_on_time_fails(self):
+        with self.assertRaisesRegex(MeasurementError, "runt"):
+            waveform.burst_ends(*bursts_with_ends(shorten=0.3), VDD)
+
     def test_run_clearing_mid_off_time_fails(self):
         time, en, phi, run = bursts_with_ends()
         # second burst: EN fell in an off-time, and RUN must wait for the next on-time to end
         run[(time >= 151.5e-6) & (time < 153e-6)] = 0.0
         with self.assertRaises(MeasurementError):
             waveform.burst_ends(time, en, phi, run, VDD)
+
+
+def latch(edges, end=10e-6, step=1e-9):
+    """A latch output high from 2 to 5 us, and active-low set and reset inputs pulsed 10 ns at the given times."""
+    time = numpy.arange(0, end, step)
+    state = numpy.where((time > 2e-6) & (time < 5e-6), VDD, 0.0)
+    inputs = []
+    for moment in edges:
+        inputs.append(numpy.where((time > moment - 10e-9) & (time < moment + 10e-9), 0.0, VDD))
+    return time, state, inputs
+
+
+class UnexplainedChangeTest(unittest.TestCase):
+    def test_edges_with_their_inputs_pass(self):
+        time, state, (set_b, reset_b) = latch((2e-6, 5e-6))
+        self.assertEqual(waveform.unexplained_changes(time, state, [set_b], [reset_b], VDD), [])
+
+    def test_flip_with_steady_inputs_is_found(self):
+        time, state, (set_b, reset_b) = latch((2e-6, 8e-6))
+        found = waveform.unexplained_changes(time, state, [set_b], [reset_b], VDD)
+        self.assertEqual(len(found), 1)
+        self.assertAlmostEqual(found[0], 5e-6, delta=2e-9)
+
+    def test_swapped_set_and_reset_are_both_found(self):
+        time, state, (set_b, reset_b) = latch((2e-6, 5e-6))
+        self.assertEqual(len(waveform.unexplained_changes(time, state, [reset_b], [set_b], VDD)), 2)
+
+    def test_any_of_several_inputs_allows_an_edge(self):
+        time, state, (set_b, reset_b, other) = latch((2e-6, 7e-6, 5e-6))
+        self.assertEqual(waveform.unexplained_changes(time, state, [set_b], [reset_b, other], VDD), [])
+
+    def test_last_edge_of_the_run_is_judged(self):
+        time, state, (set_b, reset_b) = latch((2e-6, 5e-6))
+        state[time > 9.5e-6] = VDD
+        found = waveform.unexplained_changes(time, state, [set_b], [reset_b], VDD)
+        self.assertEqual(len(found), 1)
+        self.assertAlmostEqual(found[0], 9.5e-6, delta=2e-9)
+
+    def test_input_that_moved_long_before_does_not_count(self):
+        time, state, (set_b, reset_b) = latch((1.5e-6, 5e-6))
+        self.assertEqual(len(waveform.unexplained_changes(time, state, [set_b], [reset_b], VDD)), 1)
+
+    def test_garbled_input_fails(self):
+        time, state, (set_b, reset_b) = latch((2e-6, 5e-6))
+        with self.assertRaises(MeasurementError):
+            waveform.unexplained_changes(time, state, [set_b[:-1]], [reset_b], VDD)
+        with self.assertRaises(ValueError):
+            waveform.unexplained_changes(time, state, [], [reset_b], VDD)
+
+
+if __name__ == "__main__":
+    unittest.main()
