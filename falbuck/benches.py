@@ -19,6 +19,21 @@ PRECHARGE_V = 1.58
 LOAD_A = 1e-3
 HOLD_V = 1.60
 CYCLE_US = 1.95
+HYST_STEP_NS = 50
+
+# Longest time step while EN or RUN is high. Latches flipped and on-times came out 8 % short at
+# the steps ngspice picks by itself; this cap gave on-times within 0.3 % of a 2 ns cap
+# (doc/notes/bench-time-step.md).
+STEP_NS = 100
+
+# Static latches of the control logic: the output, the active-low inputs of its own gate through
+# which it may rise, and those of the other gate through which it may fall
+LATCHES = {
+    "RUN": ("xdut.run", ["xdut.xlogic.preb", "xdut.xlogic.f2"], ["xdut.bias_ok", "xdut.xlogic.f3"]),
+    "STARTED": ("xdut.xlogic.started", ["xdut.xlogic.phib"], ["xdut.run"]),
+    "mode": ("xdut.mode", ["xdut.xlogic.msetb"], ["xdut.xlogic.mresetb", "xdut.bias_ok"]),
+    "limit": ("xdut.xlogic.lim", ["xdut.xlogic.lsetb"], ["xdut.phi", "xdut.bias_ok"]),
+}
 
 DUT = f"""
 .include "{ROOT}/spice/external_parts.spice"
@@ -26,11 +41,23 @@ DUT = f"""
 xdut vin lx1 lx2 vout vstor 0 trim3 trim2 trim1 trim0 falbuck
 """
 
+# The regulation core alone, loaded as in the macro: EN and BIAS_OK drive the control logic,
+# and VREF reaches the oscillator's buffer through about 30 fF of wire and gate
+CORE = f"""
+.include "{ROOT}/spice/reg_core.spice"
+xdut vstor 0 vout trim3 trim2 trim1 trim0 vref en bias_ok reg_core
+xlogic vstor 0 en bias_ok 0 0 0 run mode on onbb ctrl_logic
+cvref vref 0 30f
+"""
+
 # Starting guesses for the bias core, for decks that begin at an operating point. Without them
 # Newton's method fails on some mismatch draws, and ngspice's transient fallback can leave the
 # latches anywhere. A power-up deck (uic) must not have them: ngspice then starts from them.
 OP_GUESS = """
 .nodeset v(xdut.xcore.xbias.pg)=1.45 v(xdut.xcore.xbias.ng)=1.33 v(xdut.xcore.iptat)=1.2 v(xdut.vref)=1.2
+"""
+CORE_GUESS = """
+.nodeset v(xdut.xbias.pg)=1.45 v(xdut.xbias.ng)=1.33 v(xdut.iptat)=1.2 v(vref)=1.2
 """
 
 POWER_STAGE = """
@@ -70,19 +97,22 @@ def trim_ties(code):
     return "\n".join(f"rtrim{index} {'vstor' if level else '0'} trim{index} 10k" for index, level in zip((3, 2, 1, 0), trim.bits(code)))
 
 
-def settled_vref(environment, name, vstor, code, temp, vin=0.6):
-    """VREF of the idle macro, output held above the upper trip, averaged after settling."""
+def settled_vref(environment, name, vstor, code, temp, core=False):
+    """VREF of the idle macro (or of the core alone), output held above the upper trip, averaged after settling."""
+    if core:
+        dut, vref, bias_ok = CORE + CORE_GUESS, "v(vref)", "v(bias_ok)"
+    else:
+        dut, vref, bias_ok = DUT + OP_GUESS + POWER_STAGE + "vinsrc vinsrc 0 0.6", "v(xdut.vref)", "v(xdut.bias_ok)"
     body = "\n".join([
-        DUT, OP_GUESS, POWER_STAGE, trim_sources(code, vstor),
+        dut, trim_sources(code, vstor),
         f"vstor vstor 0 {vstor}",
-        f"vinsrc vinsrc 0 {vin}",
         f"vhold vout 0 {HOLD_V}",
         ".control",
-        "save v(xdut.vref) v(xdut.bias_ok)",
+        f"save {vref} {bias_ok}",
         "tran 1u 400u 0 5u",
-        "meas tran vref_early avg v(xdut.vref) from=200u to=250u",
-        "meas tran vref_late avg v(xdut.vref) from=350u to=400u",
-        "meas tran bias_ok_min min v(xdut.bias_ok) from=200u to=400u",
+        f"meas tran vref_early avg {vref} from=200u to=250u",
+        f"meas tran vref_late avg {vref} from=350u to=400u",
+        f"meas tran bias_ok_min min {bias_ok} from=200u to=400u",
         "echo result vref_early=$&vref_early vref_late=$&vref_late bias_ok_min=$&bias_ok_min",
         ".endc",
     ])
@@ -96,6 +126,25 @@ def settled_vref(environment, name, vstor, code, temp, vin=0.6):
     if abs(values["vref_late"] - values["vref_early"]) > 0.5e-3:
         raise MeasurementError(f"{name}: VREF still moved {abs(values['vref_late'] - values['vref_early']) * 1e3:.2f} mV")
     return values["vref_late"]
+
+
+def record(file, vectors):
+    """Control lines that write the vectors, on the simulator's own time points, to file."""
+    return ["set wr_singlescale", "set wr_vecnames", f"wrdata {file} {' '.join(vectors)}"]
+
+
+def latch_vectors():
+    return sorted({f"v({node})" for output, sets, resets in LATCHES.values() for node in (output, *sets, *resets)})
+
+
+def check_latches(table, vdd):
+    """Fail the run if any latch of the control logic changed with its inputs steady."""
+    for name, (output, sets, resets) in LATCHES.items():
+        found = waveform.unexplained_changes(table["time"], table[f"v({output})"], [table[f"v({node})"] for node in sets],
+                                             [table[f"v({node})"] for node in resets], vdd)
+        if found:
+            moments = ", ".join(f"{moment * 1e6:.3f}" for moment in found)
+            raise MeasurementError(f"the {name} latch changed with its inputs steady at {moments} us: a time-step artefact")
 
 
 def result_line(log, name):
@@ -113,9 +162,13 @@ def result_line(log, name):
     return values
 
 
-def production_trim(environment):
-    """The code that the production procedure gives this part."""
-    measured = settled_vref(environment, "trim", TEST_VSTOR, trim.MEASURED_CODE, TEST_TEMP)
+def production_trim(environment, core=False):
+    """The code that the production procedure gives this part.
+
+    A bench on the core alone trims the core alone: mismatch is drawn device by device in the
+    order of the netlist, so the trim run must instantiate exactly what the measurement does.
+    """
+    measured = settled_vref(environment, "trim", TEST_VSTOR, trim.MEASURED_CODE, TEST_TEMP, core)
     code = trim.trim_code(measured)
     print(f"trim_vref_v = {measured:.6f}")
     print(f"trim_code = {code}")
@@ -128,18 +181,20 @@ def vref_bench(environment):
     print(f"vref_v = {value:.6f}")
 
 
-def valley_bench(environment, vin, buck):
+def valley_bench(environment, vin, buck, step_ns=STEP_NS):
     code = production_trim(environment)
     half = environment.vdd / 2
     window_us = 20 * CYCLE_US * 1.25
+    vectors = ["v(vout)", "v(xdut.en)", "v(xdut.phi)", "v(xdut.gb)", "v(xdut.vref)", *latch_vectors()]
     body = "\n".join([
         DUT, OP_GUESS, POWER_STAGE, trim_sources(code, environment.vdd),
         f"vstor vstor 0 {environment.vdd}",
         f"vinsrc vinsrc 0 {vin}",
         precharged_output(PRECHARGE_V),
         f"iload vout 0 {LOAD_A}",
+        sim.step_cap(["xdut.en", "xdut.run"], step_ns),
         ".control",
-        "save v(vout) v(xdut.en) v(xdut.phi) v(xdut.gb) v(xdut.vref)",
+        f"save {' '.join(vectors)}",
         f"stop when v(xdut.en) > {half}",
         f"stop when v(xdut.phi) > {half}",
         "tran 1u 3m 0 1u",
@@ -147,35 +202,37 @@ def valley_bench(environment, vin, buck):
         "delete all",
         "stop when time > $&stop_at",
         "resume",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "wrdata valley.dat v(vout) v(xdut.en) v(xdut.phi) v(xdut.gb) v(xdut.vref)",
+        *record("valley.dat", vectors),
         ".endc",
     ])
     sim.require_operating_point(sim.run(environment, "valley", sim.deck(environment, "valley", body)), "valley")
-    names = ["time", "v(vout)", "v(xdut.en)", "v(xdut.phi)", "v(xdut.gb)", "v(xdut.vref)"]
-    table = sim.read_table(environment.folder / "valley.dat", names)
+    table = sim.read_table(environment.folder / "valley.dat", ["time", *vectors])
     time = table["time"]
     vref = table["v(xdut.vref)"]
     settled = vref[time <= 50e-6]
     if abs(settled.max() - settled.min()) > 2e-3 or not 1.1 < vref[0] < 1.3:
         raise MeasurementError("VREF was not settled at the start of the run")
+    check_latches(table, environment.vdd)
     result = waveform.valley(time, table["v(vout)"], table["v(xdut.en)"], table["v(xdut.phi)"], environment.vdd,
                              boost=table["v(xdut.gb)"] if buck else None)
     for key in ("rise_mv", "pulses", "en_rise_us"):
         print(f"{key} = {result[key]:.6g}")
+    on_times = waveform.on_times(time, table["v(xdut.phi)"], environment.vdd)
+    print(f"on_time_min_us = {on_times.min() * 1e6:.6g}")
+    print(f"on_time_max_us = {on_times.max() * 1e6:.6g}")
     print(f"vref_v = {numpy.mean(vref[time <= 50e-6]):.6f}")
     print(f"valley_v = {result['valley_v']:.6f}")
 
 
-def mode_sweep_bench(environment, levels=(2.10, 2.60, 2.10), edge_us=2, delay_us=20, last_pulses=4):
+def mode_sweep_bench(environment, levels=(2.10, 2.60, 2.10), edge_us=2, delay_us=20, last_pulses=4, step_ns=STEP_NS):
     """One burst at each input level. VIN moves between bursts, 20 us after EN falls, with a 2 us edge.
 
     The run stops last_pulses pulses into the last burst, past its valley, to keep it short.
     """
     code = production_trim(environment)
     half = environment.vdd / 2
-    control = ["save v(vout) v(xdut.en) v(xdut.phi) v(xdut.gb) v(vin)",
+    vectors = ["v(vout)", "v(xdut.en)", "v(xdut.phi)", "v(xdut.gb)", "v(vin)", *latch_vectors()]
+    control = [f"save {' '.join(vectors)}",
                f"stop when v(xdut.en) > {half}",
                "tran 1u 4m 0 1u"]
     corners = [0, levels[0]]
@@ -187,19 +244,19 @@ def mode_sweep_bench(environment, levels=(2.10, 2.60, 2.10), edge_us=2, delay_us
         control += ["alter @vinsrc[pwl] = [ " + " ".join(map(str, corners + [1, levels[index + 1]])) + " ]",
                     "delete all", f"stop when v(xdut.en) > {half}", "resume"]
     control += [f"let finish = time[length(time) - 1] + {last_pulses * CYCLE_US}u", "delete all", "stop when time > $&finish",
-                "resume", "set wr_singlescale", "set wr_vecnames",
-                "wrdata sweep.dat v(vout) v(xdut.en) v(xdut.phi) v(xdut.gb) v(vin)"]
+                "resume", *record("sweep.dat", vectors)]
     body = "\n".join([
         DUT, OP_GUESS, POWER_STAGE, trim_sources(code, environment.vdd),
         f"vstor vstor 0 {environment.vdd}",
         f"vinsrc vinsrc 0 pwl(0 {levels[0]} 1 {levels[0]})",
         precharged_output(PRECHARGE_V),
         f"iload vout 0 {LOAD_A}",
+        sim.step_cap(["xdut.en", "xdut.run"], step_ns),
         ".control", *control, ".endc",
     ])
     sim.require_operating_point(sim.run(environment, "sweep", sim.deck(environment, "sweep", body)), "sweep")
-    names = ["time", "v(vout)", "v(xdut.en)", "v(xdut.phi)", "v(xdut.gb)", "v(vin)"]
-    table = sim.read_table(environment.folder / "sweep.dat", names)
+    table = sim.read_table(environment.folder / "sweep.dat", ["time", *vectors])
+    check_latches(table, environment.vdd)
     valleys, modes = waveform.mode_sweep(table["time"], table["v(vout)"], table["v(xdut.en)"], table["v(xdut.phi)"],
                                          table["v(xdut.gb)"], table["v(vin)"], environment.vdd, levels,
                                          last_pulses=last_pulses - 1)
@@ -208,10 +265,11 @@ def mode_sweep_bench(environment, levels=(2.10, 2.60, 2.10), edge_us=2, delay_us
         print(f"valley_v = {value:.6f}")
 
 
-def start_empty_bench(environment, vin=0.6, window_us=60):
+def start_empty_bench(environment, vin=0.6, window_us=60, step_ns=STEP_NS):
     """VSTOR ramps up with the output at 0 V and a 1.5 kohm load. The configuration register
     is not valid yet at power-up, so the macro starts at the default code 1000."""
     half = environment.vdd / 2
+    vectors = ["v(vout)", "v(xdut.bias_ok)", "v(xdut.phi)", *latch_vectors()]
     body = "\n".join([
         DUT, POWER_STAGE, trim_ties(trim.MEASURED_CODE),
         f"vstorsrc vstorsrc 0 pwl(0 0 100u {environment.vdd})",
@@ -220,22 +278,26 @@ def start_empty_bench(environment, vin=0.6, window_us=60):
         "xc vout 0 ext_cout",
         "rload vout 0 1.5k",
         ".ic v(vout)=0 v(xc.m)=0",
+        sim.step_cap(["xdut.en", "xdut.run"], step_ns),
         ".control",
-        "save v(vout) v(xdut.bias_ok) v(xdut.phi)",
+        f"save {' '.join(vectors)}",
         f"stop when v(xdut.bias_ok) > {half}",
         "tran 1u 5m 0 1u uic",
         f"let finish = time[length(time) - 1] + {window_us}u",
         "delete all",
         "stop when time > $&finish",
         "resume",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "wrdata empty.dat v(vout) v(xdut.bias_ok) v(xdut.phi)",
+        *record("empty.dat", vectors),
         ".endc",
     ])
     sim.run(environment, "empty", sim.deck(environment, "empty", body))
-    names = ["time", "v(vout)", "v(xdut.bias_ok)", "v(xdut.phi)"]
-    table = sim.read_table(environment.folder / "empty.dat", names)
+    table = sim.read_table(environment.folder / "empty.dat", ["time", *vectors])
+    ready = waveform.crossings(table["time"], table["v(xdut.bias_ok)"], half, "rise")
+    if not len(ready):
+        raise MeasurementError("BIAS_OK never rose")
+    # before BIAS_OK the latches are held by it while VSTOR is still too low to judge levels by
+    released = table["time"] >= ready[0]
+    check_latches({key: value[released] for key, value in table.items()}, environment.vdd)
     result = waveform.start_from_empty(table["time"], table["v(vout)"], table["v(xdut.bias_ok)"], table["v(xdut.phi)"],
                                        environment.vdd)
     for key, value in result.items():
@@ -331,10 +393,125 @@ def powerup_latch_bench(environment, start_v=1.5, vin=0.6):
     print(f"inductor_current_max_ma = {abs(table['i(vsense)'][before]).max() * 1e3:.6g}")
 
 
+def iq_bench(environment):
+    """Controller current from VSTOR while the regulator rests, output held above the upper trip."""
+    code = production_trim(environment)
+    body = "\n".join([
+        DUT, OP_GUESS, POWER_STAGE, trim_sources(code, environment.vdd),
+        f"vstor vstor 0 {environment.vdd}",
+        "vinsrc vinsrc 0 0.6",
+        f"vhold vout 0 {HOLD_V}",
+        ".control",
+        "save i(vstor) v(xdut.phi) v(xdut.bias_ok) v(xdut.vref)",
+        "tran 1u 2m 0 10u",
+        "meas tran istor avg i(vstor) from=1m to=2m",
+        "meas tran phi_max max v(xdut.phi) from=0 to=2m",
+        "meas tran bias_ok_min min v(xdut.bias_ok) from=1m to=2m",
+        "echo result istor=$&istor phi_max=$&phi_max bias_ok_min=$&bias_ok_min",
+        ".endc",
+    ])
+    log = sim.run(environment, "iq", sim.deck(environment, "iq", body))
+    sim.require_operating_point(log, "iq")
+    values = result_line(log, "iq")
+    if values["phi_max"] > 0.5 or values["bias_ok_min"] < environment.vdd / 2:
+        raise MeasurementError("the regulator switched or its bias was not up, so no idle current is given")
+    print(f"vstor_na = {-values['istor'] * 1e9:.6g}")
+
+
+def hyst_bench(environment):
+    """Feedback comparator trips on a slow triangle at the output, FB through the divider.
+
+    The output falls and rises at 0.025 mV/us for the trips, then falls at 0.1 mV/us (0.08 mV/us
+    at FB) for the delay. FB is read 2 us before each EN edge, because the edge itself kicks FB
+    through the input pair.
+    """
+    code = production_trim(environment, core=True)
+    half = environment.vdd / 2
+    body = "\n".join([
+        CORE, CORE_GUESS, trim_sources(code, environment.vdd),
+        f"vstor vstor 0 {environment.vdd}",
+        "voutsrc voutsrc 0 pwl(0 1.56 0.2m 1.56 3.4m 1.48 3.6m 1.48 6.8m 1.56 7.0m 1.56 7.8m 1.48 8.0m 1.48)",
+        "rout voutsrc vout 20m",
+        ".control",
+        "save v(xdut.fb) v(vref) v(en)",
+        f"tran 1u 8m 0 {HYST_STEP_NS}n",
+        *record("hyst.dat", ["v(xdut.fb)", "v(vref)", "v(en)"]),
+        ".endc",
+    ])
+    sim.require_operating_point(sim.run(environment, "hyst", sim.deck(environment, "hyst", body)), "hyst")
+    table = sim.read_table(environment.folder / "hyst.dat", ["time", "v(xdut.fb)", "v(vref)", "v(en)"])
+    result = waveform.trips(table["time"], table["v(xdut.fb)"], table["v(vref)"], table["v(en)"], environment.vdd,
+                            delay_from=7.0e-3)
+    for key, value in result.items():
+        print(f"{key} = {value:.6g}")
+
+
+def psrr_bench(environment, ripple_mv=200, period_ns=1000, edge_ns=10, stop_ms=1.6):
+    """VREF under a square ripple on VSTOR through 1 ohm, against its quiet value at the operating point.
+
+    The square starts from its mean, so the rippled run sees no supply step at t = 0, and runs for
+    five time constants of the slowest filter so that a rectified shift of the core shows.
+    """
+    code = production_trim(environment, core=True)
+    high, low, half_period = environment.vdd + ripple_mv / 2e3, environment.vdd - ripple_mv / 2e3, period_ns / 2
+    corners = (f"0 {environment.vdd} {edge_ns / 2}n {high} {half_period - edge_ns / 2}n {high} "
+               f"{half_period + edge_ns / 2}n {low} {period_ns - edge_ns / 2}n {low} {period_ns + edge_ns / 2}n {high}")
+    body = "\n".join([
+        CORE, CORE_GUESS, trim_sources(code, environment.vdd),
+        f"vripple ripsrc 0 pwl({corners}) r={edge_ns / 2}n",
+        "rripple ripsrc vstor 1",
+        f"vhold vout 0 {HOLD_V}",
+        ".control",
+        "save v(vref) v(en)",
+        f"tran 10n {stop_ms}m 0 50n",
+        "let quiet = v(vref)[0]",
+        "let peak = vecmax(abs(v(vref) - quiet))",
+        "let en_max = vecmax(v(en))",
+        "echo result quiet=$&quiet peak=$&peak en_max=$&en_max",
+        ".endc",
+    ])
+    log = sim.run(environment, "psrr", sim.deck(environment, "psrr", body))
+    sim.require_operating_point(log, "psrr")
+    values = result_line(log, "psrr")
+    if values["en_max"] > 0.5 or not 1.1 < values["quiet"] < 1.3:
+        raise MeasurementError("EN rose, or VREF was not at its operating point, so the comparison is void")
+    print(f"vref_disturbance_mv = {values['peak'] * 1e3:.6g}")
+
+
+def startup_bench(environment, ramp_us=100, stop_ms=5):
+    """VREF settling after VSTOR ramps from 0, on a part that holds its trim code through the ramp.
+
+    The trim inputs follow the rail through 10 kohm, as a register on a live core rail would drive
+    them. The output is held above its upper trip, so RUN must stay clear.
+    """
+    code = production_trim(environment, core=True)
+    body = "\n".join([
+        CORE, trim_ties(code),
+        f"vstorsrc vstorsrc 0 pwl(0 0 {ramp_us}u {environment.vdd})",
+        "rstor vstorsrc vstor 1",
+        f"vhold vout 0 {HOLD_V}",
+        ".control",
+        "save v(vref) v(bias_ok) v(run)",
+        f"tran 1u {stop_ms}m 0 5u uic",
+        *record("startup.dat", ["v(vref)", "v(run)"]),
+        ".endc",
+    ])
+    sim.run(environment, "startup", sim.deck(environment, "startup", body))
+    table = sim.read_table(environment.folder / "startup.dat", ["time", "v(vref)", "v(run)"])
+    result = waveform.settling(table["time"], table["v(vref)"], share=0.01, final_from=stop_ms * 0.96e-3)
+    print(f"vref_settle_ms = {result['settle_s'] * 1e3:.6g}")
+    print(f"vref_overshoot_mv = {result['overshoot'] * 1e3:.6g}")
+    print(f"run_max_v = {table['v(run)'].max():.6g}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="falbuck command benches, run by signoff")
     commands = parser.add_subparsers(dest="bench", required=True)
     commands.add_parser("vref", help="production trim, then VREF at the corner")
+    commands.add_parser("iq", help="production trim, then the resting controller's current from VSTOR")
+    commands.add_parser("hyst", help="production trim of the core, then the comparator's trips on a slow triangle")
+    commands.add_parser("psrr", help="production trim of the core, then VREF under a square ripple on VSTOR")
+    commands.add_parser("startup", help="production trim of the core, then VREF settling after a VSTOR ramp")
     valley = commands.add_parser("valley", help="production trim, then the output valley from a precharged output")
     valley.add_argument("--vin", type=float, required=True)
     valley.add_argument("--buck", action="store_true", help="fail if the boost switch pulses after the first cycle")
@@ -342,21 +519,23 @@ def main(argv=None):
     commands.add_parser("burst_ends", help="review run: EN falling inside an on-time ends the burst cleanly")
     commands.add_parser("powerup_latches", help="review run: no switch conducts before BIAS_OK with every latch forced on")
     commands.add_parser("mode_sweep", help="production trim, then VIN steps 2.10, 2.60, 2.10 V with one burst at each")
+    parser.add_argument("--step-ns", type=float, default=STEP_NS, help="longest time step while EN or RUN is high")
     args = parser.parse_args(argv)
     try:
         environment = sim.Environment()
-        if args.bench == "vref":
-            vref_bench(environment)
+        simple = {"vref": vref_bench, "iq": iq_bench, "hyst": hyst_bench, "psrr": psrr_bench, "startup": startup_bench}
+        if args.bench in simple:
+            simple[args.bench](environment)
         elif args.bench == "start_empty":
-            start_empty_bench(environment)
+            start_empty_bench(environment, step_ns=args.step_ns)
         elif args.bench == "burst_ends":
             burst_end_bench(environment)
         elif args.bench == "powerup_latches":
             powerup_latch_bench(environment)
         elif args.bench == "mode_sweep":
-            mode_sweep_bench(environment)
+            mode_sweep_bench(environment, step_ns=args.step_ns)
         else:
-            valley_bench(environment, args.vin, args.buck)
+            valley_bench(environment, args.vin, args.buck, step_ns=args.step_ns)
     except (SimulationError, MeasurementError, trim.TrimError, trim.TrimRejected) as error:
         print(f"{args.bench}: {error}", file=sys.stderr)
         return 1

@@ -45,8 +45,10 @@ def step_cap(gates, step_ns=2):
 
     Quiet stretches then keep their long steps, while a burst runs at the small step that
     keeps the latches honest. The clock reads the gates through XSPICE inputs, which draw
-    no current, and drives only its own resistor.
+    no current, and drives only its own resistor. A step_ns of 0 leaves the step to ngspice.
     """
+    if step_ns <= 0:
+        return ""
     period_ns = 4 * step_ns
     lines = [f".model step_clock d_osc(cntl_array=[0 0.2 0.3 10] freq_array=[1e3 1e3 {1e3 / period_ns:g}e6 {1e3 / period_ns:g}e6] "
              "duty_cycle=0.5 init_phase=0)",

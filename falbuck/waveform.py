@@ -46,6 +46,19 @@ def at(time, values, moments):
     return numpy.interp(moments, time, values)
 
 
+def on_times(time, phi, vdd):
+    """Widths of the whole pulses of PHI, each from its rise through half of vdd to the next fall."""
+    time, phi = _checked(time, phi)
+    rises, falls = crossings(time, phi, vdd / 2, "rise"), crossings(time, phi, vdd / 2, "fall")
+    if not len(rises):
+        raise MeasurementError("PHI never rose")
+    falls = falls[falls > rises[0]]
+    count = len(falls)
+    if count < len(rises) - 1 or count > len(rises) or numpy.any(falls[:-1] > rises[1:count]):
+        raise MeasurementError("PHI's edges do not pair up into pulses")
+    return falls - rises[:count]
+
+
 def valley(time, vout, en, phi, vdd, pulses=20, rise_from=5, boost=None):
     """The output valley of a burst that starts from a precharged output.
 
@@ -204,14 +217,16 @@ def burst_ends(time, en, phi, run, vdd, tolerance=0.9):
 def unexplained_changes(time, state, sets, resets, vdd, window=50e-9):
     """Edges of a static latch's output that none of its inputs allowed.
 
-    The output of a NAND latch rises only while one of its own gate's other inputs (sets) is low,
-    and falls only while one of the other gate's inputs (resets) is low. Each edge of state must
-    find such an input below half of vdd at some time point within window before it. Returns the
-    times of the edges that don't: a latch flipped by the simulator with its inputs steady.
+    The output of a NAND latch rises only while one of its own gate's other inputs (sets) is
+    falling or low, and falls only while one of the other gate's inputs (resets) is. Each edge of
+    state must find such an input a fifth of vdd or more below the rail at some time point within
+    window before it. A slow input edge can flip a NAND while that input is still above half, but
+    no input within a fifth of vdd of the rail turns its PMOS on. Returns the times of the edges
+    that find none: a latch flipped by the simulator with its inputs steady.
     """
     time, state, *inputs = _checked(time, state, *sets, *resets)
     half = vdd / 2
-    lows = [value < half for value in inputs]
+    lows = [value < 0.8 * vdd for value in inputs]
     set_lows, reset_lows = lows[:len(sets)], lows[len(sets):]
     if not set_lows or not reset_lows:
         raise ValueError("a latch needs at least one set and one reset input")
@@ -224,3 +239,55 @@ def unexplained_changes(time, state, sets, resets, vdd, window=50e-9):
             if not any(numpy.any(low[near]) for low in allowed):
                 found.append(float(moment))
     return sorted(found)
+
+
+def trips(time, fb, vref, en, vdd, delay_from, lead=2e-6):
+    """Comparator trips on a triangle at FB, then its delay on a falling ramp that starts at delay_from.
+
+    EN must start low, rise once on the way down (lower trip), fall once on the way up (upper trip),
+    and rise once more on the ramp after delay_from. FB is read lead before each edge, because the
+    edge itself kicks FB. The delay runs from FB crossing VREF on the ramp to EN's rise.
+    """
+    time, fb, vref, en = _checked(time, fb, vref, en)
+    half = vdd / 2
+    if en[0] >= half:
+        raise MeasurementError("EN was high at t = 0")
+    rises, falls = crossings(time, en, half, "rise"), crossings(time, en, half, "fall")
+    if len(rises) != 2 or len(falls) != 1:
+        raise MeasurementError(f"EN rose {len(rises)} times and fell {len(falls)} times, not twice and once")
+    if not rises[0] < falls[0] < delay_from < rises[1]:
+        raise MeasurementError("EN's edges are out of order on the triangle")
+    low, high = at(time, fb, [rises[0] - lead, falls[0] - lead])
+    reference = at(time, vref, rises[0] - lead)[0]
+    ramp = time >= delay_from
+    cross = crossings(time[ramp], (fb - vref)[ramp], 0.0, "fall")
+    if not len(cross) or cross[0] >= rises[1]:
+        raise MeasurementError("FB did not cross VREF on the ramp before EN rose")
+    return {"hysteresis_mv": (high - low) * 1e3, "lower_trip_offset_mv": (low - reference) * 1e3,
+            "delay_us": (rises[1] - cross[0]) * 1e6}
+
+
+def settling(time, values, share, final_from):
+    """When values last entered, and then stayed inside, share of their final value around it.
+
+    The final value is the mean from final_from to the end; the mean over the same length just
+    before must agree with it to a fortieth of the band, or the run was too short to settle.
+    """
+    time, values = _checked(time, values)
+    tail = time >= final_from
+    length = time[-1] - final_from
+    before = (time >= final_from - length) & ~tail
+    if length <= 0 or not numpy.any(tail) or not numpy.any(before):
+        raise MeasurementError("the run is too short for its final window")
+    final = float(numpy.mean(values[tail]))
+    band = share * abs(final)
+    if abs(numpy.mean(values[before]) - final) > band / 40:
+        raise MeasurementError("the value was still moving at the end of the run")
+    outside = numpy.nonzero(abs(values - final) > band)[0]
+    if not len(outside):
+        settle = float(time[0])
+    elif time[outside[-1]] >= final_from:
+        raise MeasurementError("the value left its band inside the final window")
+    else:
+        settle = float(time[outside[-1] + 1])
+    return {"settle_s": settle, "final": final, "overshoot": float(values.max() - final)}

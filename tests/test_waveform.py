@@ -302,6 +302,16 @@ class UnexplainedChangeTest(unittest.TestCase):
         self.assertEqual(len(found), 1)
         self.assertAlmostEqual(found[0], 9.5e-6, delta=2e-9)
 
+    def test_slow_input_edge_above_half_allows_an_edge(self):
+        time, state, (set_b, reset_b) = latch((2e-6, 5e-6))
+        set_b[(time > 1.99e-6) & (time < 2.01e-6)] = 0.7 * VDD
+        self.assertEqual(waveform.unexplained_changes(time, state, [set_b], [reset_b], VDD), [])
+
+    def test_input_near_its_rail_does_not_allow_an_edge(self):
+        time, state, (set_b, reset_b) = latch((2e-6, 5e-6))
+        set_b[(time > 1.99e-6) & (time < 2.01e-6)] = 0.85 * VDD
+        self.assertEqual(len(waveform.unexplained_changes(time, state, [set_b], [reset_b], VDD)), 1)
+
     def test_input_that_moved_long_before_does_not_count(self):
         time, state, (set_b, reset_b) = latch((1.5e-6, 5e-6))
         self.assertEqual(len(waveform.unexplained_changes(time, state, [set_b], [reset_b], VDD)), 1)
@@ -312,6 +322,119 @@ class UnexplainedChangeTest(unittest.TestCase):
             waveform.unexplained_changes(time, state, [set_b[:-1]], [reset_b], VDD)
         with self.assertRaises(ValueError):
             waveform.unexplained_changes(time, state, [], [reset_b], VDD)
+
+
+def triangle(low_trip=1.200, high_trip=1.230, delay=30e-6, step=1e-6):
+    """FB down from 1.248 V to 1.184 V and back at 0.02 mV/us, then down at 0.08 mV/us from 7 ms; VREF 1.2 V."""
+    time = numpy.arange(0, 8e-3, step)
+    fb = numpy.interp(time, [0, 0.2e-3, 3.4e-3, 3.6e-3, 6.8e-3, 7.0e-3, 7.8e-3, 8e-3],
+                      [1.248, 1.248, 1.184, 1.184, 1.248, 1.248, 1.184, 1.184])
+    vref = numpy.full_like(time, 1.2)
+    down = 0.2e-3 + (1.248 - low_trip) / 0.064 * 3.2e-3 + delay
+    up = 3.6e-3 + (high_trip - 1.184) / 0.064 * 3.2e-3 + delay
+    ramp = 7.0e-3 + (1.248 - 1.2) / 0.064 * 0.8e-3 + delay
+    en = numpy.where(((time >= down) & (time < up)) | (time >= ramp), VDD, 0.0)
+    return time, fb, vref, en
+
+
+class TripsTest(unittest.TestCase):
+    def test_known_answer(self):
+        result = waveform.trips(*triangle(delay=0), VDD, delay_from=7e-3, lead=0)
+        self.assertAlmostEqual(result["hysteresis_mv"], 30.0, delta=0.05)
+        self.assertAlmostEqual(result["lower_trip_offset_mv"], 0.0, delta=0.05)
+        self.assertAlmostEqual(result["delay_us"], 0.0, delta=1.0)
+
+    def test_delay_and_offset(self):
+        # 30 us late on the ramp; FB is read 2 us before each edge, which is still past the trip
+        result = waveform.trips(*triangle(low_trip=1.196, delay=30e-6), VDD, delay_from=7e-3)
+        self.assertAlmostEqual(result["delay_us"], 30.0, delta=1.0)
+        self.assertAlmostEqual(result["lower_trip_offset_mv"], -4.0 - 0.02 * 28, delta=0.05)
+        self.assertAlmostEqual(result["hysteresis_mv"], 34.0 + 2 * 0.02 * 28, delta=0.05)
+
+    def test_en_high_at_start_fails(self):
+        time, fb, vref, en = triangle()
+        en[:10] = VDD
+        with self.assertRaisesRegex(MeasurementError, "t = 0"):
+            waveform.trips(time, fb, vref, en, VDD, delay_from=7e-3)
+
+    def test_aborted_edge_fails(self):
+        time, fb, vref, en = triangle()
+        en[(time > 1e-3) & (time < 1.01e-3)] = VDD
+        with self.assertRaisesRegex(MeasurementError, "rose 3 times"):
+            waveform.trips(time, fb, vref, en, VDD, delay_from=7e-3)
+
+    def test_missing_delay_edge_fails(self):
+        time, fb, vref, en = triangle()
+        en[time >= 7e-3] = 0.0
+        with self.assertRaises(MeasurementError):
+            waveform.trips(time, fb, vref, en, VDD, delay_from=7e-3)
+
+    def test_swapped_fb_and_vref_fails(self):
+        time, fb, vref, en = triangle()
+        with self.assertRaises(MeasurementError):
+            waveform.trips(time, vref, fb, en, VDD, delay_from=7e-3)
+
+
+def ramp_up(settle_at=1e-3, overshoot=0.0, end=5e-3, drift=0.0):
+    """0 to 1.2 V, exactly reached at settle_at, with a peak of overshoot on the way, then a slow drift."""
+    time = numpy.arange(0, end, 1e-6)
+    values = numpy.where(time < settle_at, 1.2 * time / settle_at, 1.2 + drift * (time - settle_at))
+    values[(time > 0.9 * settle_at) & (time < settle_at)] += overshoot
+    return time, values
+
+
+class SettlingTest(unittest.TestCase):
+    def test_known_answer(self):
+        result = waveform.settling(*ramp_up(), share=0.01, final_from=4.3e-3)
+        # inside 1 % of 1.2 V from 0.99 of the ramp
+        self.assertAlmostEqual(result["settle_s"], 0.99e-3, delta=2e-6)
+        self.assertAlmostEqual(result["final"], 1.2, places=9)
+        self.assertAlmostEqual(result["overshoot"], 0.0, places=9)
+
+    def test_overshoot_sets_the_time(self):
+        result = waveform.settling(*ramp_up(overshoot=0.05), share=0.01, final_from=4.3e-3)
+        self.assertAlmostEqual(result["settle_s"], 1e-3, delta=2e-6)
+        self.assertAlmostEqual(result["overshoot"], 0.05 + 1.2 * 0.999 - 1.2, delta=2e-3)
+
+    def test_late_excursion_fails(self):
+        time, values = ramp_up()
+        values[-1] = 1.25
+        with self.assertRaises(MeasurementError):
+            waveform.settling(time, values, share=0.01, final_from=4.3e-3)
+
+    def test_drift_fails(self):
+        with self.assertRaisesRegex(MeasurementError, "still moving"):
+            waveform.settling(*ramp_up(drift=1.0), share=0.01, final_from=4.3e-3)
+
+    def test_short_run_fails(self):
+        with self.assertRaises(MeasurementError):
+            waveform.settling(*ramp_up(end=4.2e-3), share=0.01, final_from=4.3e-3)
+
+
+class OnTimeTest(unittest.TestCase):
+    def test_known_answer(self):
+        time, _, _, phi, _ = burst()
+        widths = waveform.on_times(time, phi, VDD)
+        # 50 pulses of a third of 2 us; the last, cut by the end of the run at 899.95 us, is left out
+        self.assertEqual(len(widths), 50)
+        self.assertAlmostEqual(widths.min() * 1e6, 2 / 3, delta=0.03)
+        self.assertAlmostEqual(widths.max() * 1e6, 2 / 3, delta=0.03)
+
+    def test_short_last_pulse_is_kept(self):
+        time, _, _, phi, _ = burst()
+        last = numpy.nonzero(phi > 0)[0][-1]
+        phi[last - 6:last + 1] = 0.0
+        widths = waveform.on_times(time, phi, VDD)
+        self.assertAlmostEqual(widths[-1] * 1e6, widths[0] * 1e6 - 0.35, delta=0.01)
+
+    def test_run_ending_high_drops_the_open_pulse(self):
+        time, _, _, phi, _ = burst(end=0.9003e-3)
+        self.assertEqual(len(waveform.on_times(time, phi, VDD)), 50)
+
+    def test_flat_phi_fails(self):
+        time, _, _, phi, _ = burst()
+        with self.assertRaisesRegex(MeasurementError, "never rose"):
+            waveform.on_times(time, numpy.zeros_like(phi), VDD)
 
 
 if __name__ == "__main__":
