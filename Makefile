@@ -32,8 +32,8 @@ clean:
 
 # Review runs, recorded in doc/design_review.rst (outside CI)
 SIM := signoff sim signoff/falbuck.toml
-.PHONY: review review-burst-ends review-powerup review-switch review-load
-review: review-burst-ends review-powerup review-switch review-load
+.PHONY: review review-burst-ends review-powerup review-switch review-load review-corners review-regulation review-time-step review-crossings
+review: review-burst-ends review-powerup review-switch review-load review-corners review-regulation review-time-step review-crossings
 
 review-burst-ends: netlists
 	@mkdir -p build/review
@@ -50,6 +50,39 @@ review-switch: netlists
 review-load: netlists
 	@mkdir -p build/review
 	$(SIM) valley_bb_0p5 --corner tt 2>&1 | tee build/review/valley_bb_0p5.log
+
+# Valley at the input ends at the corners, and 2 ms of bursts at fast_hot in each mode
+review-corners: netlists
+	@mkdir -p build/review
+	$(SIM) valley_bb_0p5 --corner slow_cold,fast_hot --out build/review/corners_0p5 2>&1 | tee build/review/valley_bb_0p5_corners.log
+	$(SIM) valley_bb_1p2 --corner slow_cold --out build/review/corners_1p2 2>&1 | tee build/review/valley_bb_1p2.log
+
+review-regulation: netlists
+	@mkdir -p build/review
+	$(SIM) regulation_bb --corner fast_hot --out build/review/regulation_bb 2>&1 | tee build/review/regulation_bb.log
+	$(SIM) regulation_buck --corner fast_hot --out build/review/regulation_buck 2>&1 | tee build/review/regulation_buck.log
+
+# Each block's shortest bench at the four crossings of review/crossings.toml. A failing run is a
+# result of the review, so make goes on and the log keeps it.
+CROSSINGS := ss_2v5_0c,ff_2v5_70c,ss_low_rc,ff_high_rc
+CROSSING_BENCHES := vref_block_iq vref_block_trim fbdiv_block_ratio fbcomp_block_hyst osc_block_ontime \
+	modecomp_block_trips ilim_block_limit logic_block_sequence switch_block_ron
+review-crossings: $(addprefix build/review/crossings/,$(addsuffix .log,$(CROSSING_BENCHES)))
+	@grep -h -E "^(row|[a-z_]+ [a-z0-9_]+:)" $^
+
+build/review/crossings/%.log: netlists
+	@mkdir -p $(@D)
+	signoff sim review/crossings.toml $* --corner $(CROSSINGS) --samples 0 -j 1 --out build/review/crossings/$* > $@ 2>&1 || true
+
+# Valley benches at tt with the time step capped at 2, 20, 50 and 100 ns and uncapped (0).
+# A run that fails on a latch change is a result of the comparison, so make goes on and the log keeps it.
+STEP_RUNS := $(foreach mode,bb buck,$(foreach step,0 2 20 50 100,valley_$(mode)_step$(step)))
+review-time-step: $(addprefix build/review/time_step/,$(addsuffix .log,$(STEP_RUNS)))
+	@grep -h " tt:" $^
+
+build/review/time_step/%.log: netlists
+	@mkdir -p $(@D)
+	signoff sim review/time_step.toml $* --corner tt --samples 0 -j 1 --out build/review/time_step/$* > $@ 2>&1 || true
 
 # CPU seconds of each sign-off bench at tt, one run each, for the table in benches/README.md
 BENCHES ?= iq psrr startup hyst vref valley_bb valley_buck mode_sweep start_empty logic_block_sequence \

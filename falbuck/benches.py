@@ -24,15 +24,21 @@ HYST_STEP_NS = 50
 # Longest time step while EN or RUN is high. Latches flipped and on-times came out 8 % short at
 # the steps ngspice picks by itself; this cap gave on-times within 0.3 % of a 2 ns cap
 # (doc/notes/bench-time-step.md).
-STEP_NS = 100
+STEP_NS = 20
+
+# Longest time step of a switching run between bursts. A latch also flipped after a 0.78 us step
+# in a quiet stretch, at the point where EN first began to move.
+QUIET_STEP_NS = 100
 
 # Static latches of the control logic: the output, the active-low inputs of its own gate through
-# which it may rise, and those of the other gate through which it may fall
+# which it may rise, and those of the other gate through which it may fall. A "~" marks an
+# active-high input one gate further back: a current-limit event can pass LSETB low and back
+# inside one time step, and only ILIM then shows it.
 LATCHES = {
     "RUN": ("xdut.run", ["xdut.xlogic.preb", "xdut.xlogic.f2"], ["xdut.bias_ok", "xdut.xlogic.f3"]),
     "STARTED": ("xdut.xlogic.started", ["xdut.xlogic.phib"], ["xdut.run"]),
     "mode": ("xdut.mode", ["xdut.xlogic.msetb"], ["xdut.xlogic.mresetb", "xdut.bias_ok"]),
-    "limit": ("xdut.xlogic.lim", ["xdut.xlogic.lsetb"], ["xdut.phi", "xdut.bias_ok"]),
+    "limit": ("xdut.xlogic.lim", ["xdut.xlogic.lsetb", "~xdut.ilim"], ["xdut.phi", "xdut.bias_ok"]),
 }
 
 DUT = f"""
@@ -134,14 +140,22 @@ def record(file, vectors):
 
 
 def latch_vectors():
-    return sorted({f"v({node})" for output, sets, resets in LATCHES.values() for node in (output, *sets, *resets)})
+    return sorted({f"v({node.lstrip('~')})" for output, sets, resets in LATCHES.values() for node in (output, *sets, *resets)})
+
+
+def latch_input(table, node, vdd):
+    """An input as the latch check reads it: active low, so an active-high one is inverted."""
+    if node.startswith("~"):
+        return vdd - table[f"v({node[1:]})"]
+    return table[f"v({node})"]
 
 
 def check_latches(table, vdd):
     """Fail the run if any latch of the control logic changed with its inputs steady."""
     for name, (output, sets, resets) in LATCHES.items():
-        found = waveform.unexplained_changes(table["time"], table[f"v({output})"], [table[f"v({node})"] for node in sets],
-                                             [table[f"v({node})"] for node in resets], vdd)
+        found = waveform.unexplained_changes(table["time"], table[f"v({output})"],
+                                             [latch_input(table, node, vdd) for node in sets],
+                                             [latch_input(table, node, vdd) for node in resets], vdd)
         if found:
             moments = ", ".join(f"{moment * 1e6:.3f}" for moment in found)
             raise MeasurementError(f"the {name} latch changed with its inputs steady at {moments} us: a time-step artefact")
@@ -197,7 +211,7 @@ def valley_bench(environment, vin, buck, step_ns=STEP_NS):
         f"save {' '.join(vectors)}",
         f"stop when v(xdut.en) > {half}",
         f"stop when v(xdut.phi) > {half}",
-        "tran 1u 3m 0 1u",
+        f"tran 1u 3m 0 {QUIET_STEP_NS}n",
         f"let stop_at = time[length(time) - 1] + {window_us}u",
         "delete all",
         "stop when time > $&stop_at",
@@ -234,7 +248,7 @@ def mode_sweep_bench(environment, levels=(2.10, 2.60, 2.10), edge_us=2, delay_us
     vectors = ["v(vout)", "v(xdut.en)", "v(xdut.phi)", "v(xdut.gb)", "v(vin)", *latch_vectors()]
     control = [f"save {' '.join(vectors)}",
                f"stop when v(xdut.en) > {half}",
-               "tran 1u 4m 0 1u"]
+               f"tran 1u 4m 0 {QUIET_STEP_NS}n"]
     corners = [0, levels[0]]
     for index, level in enumerate(levels[:-1]):
         control += ["delete all", f"stop when v(xdut.en) < {half}", "resume",
@@ -282,7 +296,7 @@ def start_empty_bench(environment, vin=0.6, window_us=60, step_ns=STEP_NS):
         ".control",
         f"save {' '.join(vectors)}",
         f"stop when v(xdut.bias_ok) > {half}",
-        "tran 1u 5m 0 1u uic",
+        f"tran 1u 5m 0 {QUIET_STEP_NS}n uic",
         f"let finish = time[length(time) - 1] + {window_us}u",
         "delete all",
         "stop when time > $&finish",
@@ -314,7 +328,7 @@ def burst_end_bench(environment, vin=2.1, load_a=5e-3, stop_us=500):
         f"iload vout 0 {load_a}",
         ".control",
         "save v(xdut.en) v(xdut.phi) v(xdut.run)",
-        f"tran 1u {stop_us}u 0 1u",
+        f"tran 1u {stop_us}u 0 {QUIET_STEP_NS}n",
         "set wr_singlescale",
         "set wr_vecnames",
         "wrdata ends.dat v(xdut.en) v(xdut.phi) v(xdut.run)",
@@ -504,6 +518,48 @@ def startup_bench(environment, ramp_us=100, stop_ms=5):
     print(f"run_max_v = {table['v(run)'].max():.6g}")
 
 
+def regulation_bench(environment, vin, window_ms=2.0, step_ns=STEP_NS):
+    """Review run: window_ms of bursts under the 1 mA load after EN first rises, from a precharged output."""
+    code = production_trim(environment)
+    half = environment.vdd / 2
+    vectors = ["v(vout)", "v(xdut.en)", "v(xdut.phi)", "v(xdut.gb)", *latch_vectors()]
+    body = "\n".join([
+        DUT, OP_GUESS, POWER_STAGE, trim_sources(code, environment.vdd),
+        f"vstor vstor 0 {environment.vdd}",
+        f"vinsrc vinsrc 0 {vin}",
+        precharged_output(PRECHARGE_V),
+        f"iload vout 0 {LOAD_A}",
+        sim.step_cap(["xdut.en", "xdut.run"], step_ns),
+        ".control",
+        f"save {' '.join(vectors)}",
+        f"stop when v(xdut.en) > {half}",
+        f"tran 1u 3m 0 {QUIET_STEP_NS}n",
+        f"let stop_at = time[length(time) - 1] + {window_ms}m",
+        "delete all",
+        "stop when time > $&stop_at",
+        "resume",
+        *record("regulation.dat", vectors),
+        ".endc",
+    ])
+    sim.require_operating_point(sim.run(environment, "regulation", sim.deck(environment, "regulation", body), minutes=120),
+                                "regulation")
+    table = sim.read_table(environment.folder / "regulation.dat", ["time", *vectors])
+    time, vout = table["time"], table["v(vout)"]
+    check_latches(table, environment.vdd)
+    spans = waveform.bursts(time, table["v(xdut.en)"], environment.vdd, open_end=True)
+    if len(spans) < 2:
+        raise MeasurementError(f"EN rose only {len(spans)} times in {window_ms} ms")
+    valleys = [vout[(time >= start) & (time <= end)].min() for start, end in spans]
+    after = time >= spans[0][0]
+    print(f"boost_pulses = {len(waveform.crossings(time, table['v(xdut.gb)'], half, 'rise'))}")
+    print(f"bursts = {len(spans)}")
+    print(f"pulses = {len(waveform.crossings(time, table['v(xdut.phi)'], half, 'rise'))}")
+    print(f"window_ms = {(time[-1] - spans[0][0]) * 1e3:.6g}")
+    print(f"valley_min_v = {min(valleys):.6f}")
+    print(f"valley_max_v = {max(valleys):.6f}")
+    print(f"vout_max_v = {vout[after].max():.6f}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="falbuck command benches, run by signoff")
     commands = parser.add_subparsers(dest="bench", required=True)
@@ -518,6 +574,8 @@ def main(argv=None):
     commands.add_parser("start_empty", help="power-up with the output at 0 V: pulses must start and the output rise")
     commands.add_parser("burst_ends", help="review run: EN falling inside an on-time ends the burst cleanly")
     commands.add_parser("powerup_latches", help="review run: no switch conducts before BIAS_OK with every latch forced on")
+    regulation = commands.add_parser("regulation", help="review run: 2 ms of regulation under 1 mA after EN first rises")
+    regulation.add_argument("--vin", type=float, required=True)
     commands.add_parser("mode_sweep", help="production trim, then VIN steps 2.10, 2.60, 2.10 V with one burst at each")
     parser.add_argument("--step-ns", type=float, default=STEP_NS, help="longest time step while EN or RUN is high")
     args = parser.parse_args(argv)
@@ -532,6 +590,8 @@ def main(argv=None):
             burst_end_bench(environment)
         elif args.bench == "powerup_latches":
             powerup_latch_bench(environment)
+        elif args.bench == "regulation":
+            regulation_bench(environment, args.vin, step_ns=args.step_ns)
         elif args.bench == "mode_sweep":
             mode_sweep_bench(environment, step_ns=args.step_ns)
         else:

@@ -2,6 +2,8 @@ import tempfile
 import unittest
 from pathlib import Path
 
+import numpy
+
 from falbuck import benches, sim
 from falbuck.sim import SimulationError
 from falbuck.waveform import MeasurementError
@@ -80,6 +82,38 @@ class ResultLineTest(unittest.TestCase):
 
     def test_echoed_command_is_not_a_result(self):
         self.assertEqual(benches.result_line("  result a=$&a\nresult a=1.5\n", "trim"), {"a": 1.5})
+
+
+class LatchCheckTest(unittest.TestCase):
+    """The limit latch rises with LSETB steady only where ILIM, one gate back, was high."""
+
+    VDD = 2.9
+
+    def table(self, ilim_high):
+        time = numpy.arange(0, 200e-9, 2.5e-9)
+        rise = time >= 100e-9
+        steady = numpy.full(time.shape, self.VDD)
+        ilim = numpy.where((time >= 95e-9) & (time < 105e-9), self.VDD, 0.0) if ilim_high else numpy.zeros(time.shape)
+        table = {"time": time, "v(xdut.xlogic.lim)": numpy.where(rise, self.VDD, 0.0), "v(xdut.ilim)": ilim}
+        for node in benches.latch_vectors():
+            table.setdefault(node, steady.copy())
+        # every other latch holds its state
+        table["v(xdut.run)"] = numpy.zeros(time.shape)
+        table["v(xdut.mode)"] = numpy.zeros(time.shape)
+        table["v(xdut.xlogic.started)"] = numpy.zeros(time.shape)
+        return table
+
+    def test_ilim_explains_the_set(self):
+        benches.check_latches(self.table(ilim_high=True), self.VDD)
+
+    def test_steady_inputs_fail(self):
+        with self.assertRaisesRegex(MeasurementError, "limit latch changed"):
+            benches.check_latches(self.table(ilim_high=False), self.VDD)
+
+    def test_inverted_input(self):
+        table = {"v(xdut.ilim)": numpy.array([0.0, 2.9])}
+        self.assertEqual(list(benches.latch_input(table, "~xdut.ilim", 2.9)), [2.9, 0.0])
+        self.assertEqual(list(benches.latch_input(table, "xdut.ilim", 2.9)), [0.0, 2.9])
 
 
 if __name__ == "__main__":
