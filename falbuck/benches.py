@@ -32,13 +32,15 @@ QUIET_STEP_NS = 100
 
 # Static latches of the control logic: the output, the active-low inputs of its own gate through
 # which it may rise, and those of the other gate through which it may fall. A "~" marks an
-# active-high input one gate further back: a current-limit event can pass LSETB low and back
-# inside one time step, and only ILIM then shows it.
+# active-high input, and ":half" an input that counts only once it is past half the supply.
+# The limit comparator's second stages (TBB, TBK) are there because the solver has set the limit
+# latch at a true limit trip inside one step of about 1 ns, with ILIM and LSETB steady at both ends.
 LATCHES = {
     "RUN": ("xdut.run", ["xdut.xlogic.preb", "xdut.xlogic.f2"], ["xdut.bias_ok", "xdut.xlogic.f3"]),
     "STARTED": ("xdut.xlogic.started", ["xdut.xlogic.phib"], ["xdut.run"]),
     "mode": ("xdut.mode", ["xdut.xlogic.msetb"], ["xdut.xlogic.mresetb", "xdut.bias_ok"]),
-    "limit": ("xdut.xlogic.lim", ["xdut.xlogic.lsetb", "~xdut.ilim"], ["xdut.phi", "xdut.bias_ok"]),
+    "limit": ("xdut.xlogic.lim", ["xdut.xlogic.lsetb", "~xdut.ilim", "xdut.xilim.tbb:half", "xdut.xilim.tbk:half"],
+              ["xdut.phi", "xdut.bias_ok"]),
 }
 
 DUT = f"""
@@ -140,14 +142,22 @@ def record(file, vectors):
 
 
 def latch_vectors():
-    return sorted({f"v({node.lstrip('~')})" for output, sets, resets in LATCHES.values() for node in (output, *sets, *resets)})
+    return sorted({f"v({latch_node(node)})" for output, sets, resets in LATCHES.values() for node in (output, *sets, *resets)})
+
+
+def latch_node(input_name):
+    return input_name.lstrip("~").removesuffix(":half")
 
 
 def latch_input(table, node, vdd):
-    """An input as the latch check reads it: active low, so an active-high one is inverted."""
+    """An input as the latch check reads it: active low, so an active-high one is inverted, and one
+    that counts only past half the supply is squared up at half."""
+    values = table[f"v({latch_node(node)})"]
+    if node.endswith(":half"):
+        values = numpy.where(values < vdd / 2, 0.0, vdd)
     if node.startswith("~"):
-        return vdd - table[f"v({node[1:]})"]
-    return table[f"v({node})"]
+        values = vdd - values
+    return values
 
 
 def check_latches(table, vdd):

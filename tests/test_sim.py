@@ -110,6 +110,17 @@ class LatchCheckTest(unittest.TestCase):
         with self.assertRaisesRegex(MeasurementError, "limit latch changed"):
             benches.check_latches(self.table(ilim_high=False), self.VDD)
 
+    def test_second_stage_past_half_explains_the_set(self):
+        table = self.table(ilim_high=False)
+        table["v(xdut.xilim.tbb)"] = numpy.where(table["time"] >= 98e-9, 1.0, 2.0)
+        benches.check_latches(table, self.VDD)
+
+    def test_second_stage_above_half_does_not(self):
+        table = self.table(ilim_high=False)
+        table["v(xdut.xilim.tbb)"] = numpy.full(table["time"].shape, 1.6)
+        with self.assertRaisesRegex(MeasurementError, "limit latch changed"):
+            benches.check_latches(table, self.VDD)
+
     def test_inverted_input(self):
         table = {"v(xdut.ilim)": numpy.array([0.0, 2.9])}
         self.assertEqual(list(benches.latch_input(table, "~xdut.ilim", 2.9)), [2.9, 0.0])
