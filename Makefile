@@ -82,7 +82,9 @@ review-time-step: $(addprefix build/review/time_step/,$(addsuffix .log,$(STEP_RU
 
 build/review/time_step/%.log: netlists
 	@mkdir -p $(@D)
-	signoff sim review/time_step.toml $* --corner tt --samples 0 -j 1 --out build/review/time_step/$* > $@ 2>&1 || true
+	/usr/bin/time -f "$* cpu_s = %U" -o $@.cpu signoff sim review/time_step.toml $* --corner tt --samples 0 -j 1 \
+		--out build/review/time_step/$* > $@ 2>&1 || true
+	@cat $@.cpu >> $@
 
 # CPU seconds of each sign-off bench at tt, one run each, for the table in benches/README.md
 BENCHES ?= iq psrr startup hyst vref valley_bb valley_buck mode_sweep start_empty logic_block_sequence \

@@ -22,7 +22,7 @@ CYCLE_US = 1.95
 HYST_STEP_NS = 50
 
 # Longest time step while EN or RUN is high. Latches flipped and on-times came out 8 % short at
-# the steps ngspice picks by itself; this cap gave on-times within 0.3 % of a 2 ns cap
+# the steps ngspice picks by itself; this cap gave on-times within 0.04 % of a 2 ns cap
 # (doc/notes/bench-time-step.md).
 STEP_NS = 20
 

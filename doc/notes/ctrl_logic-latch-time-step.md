@@ -20,4 +20,4 @@ The flip is numerical. A static latch with steady inputs cannot change state, an
 
 ## Fix
 
-Every sign-off run uses `trtol=3` (`[spice] options` in `signoff/falbuck.toml`). No circuit was changed. trtol 1 would be safer but took 9 minutes of CPU for one valley run, against about 6 with trtol 3 and 2.2 with the default. The table shows that the choice rests on a handful of runs, so the benches keep their own guard: `valley_buck` and `mode_sweep` fail if the boost switch pulses after the first cycle of a buck burst.
+At first every sign-off run used `trtol=3`, on the nine runs of the table above. That was not enough: at trtol 3 the limit latch still cleared in one 20 ns step, and on-times came out 8 % short of a run whose step was capped at 2 ns. The switching benches now cap the step with a bench clock instead, and every switching bench fails on a latch change that no input edge explains. The comparison behind the cap is in `bench-time-step.md`.

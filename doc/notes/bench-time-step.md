@@ -1,0 +1,29 @@
+# Time step of the switching benches
+
+## What failed
+
+ngspice flipped static latches of `ctrl_logic` with their inputs steady, and on-times read about 8 % short, whenever it took steps of tens of nanoseconds through a burst. trtol 3 made the flips rarer but did not stop them, and it did nothing for the on-times. `hyst` once passed at fast_hot only because a 2 us step jumped over the comparator's transition.
+
+## What the benches do now
+
+Each switching bench (`valley_bb`, `valley_buck`, `mode_sweep`, `start_empty`, the regulation and burst-end review runs) adds a bench clock from `falbuck.sim.step_cap`. An XSPICE oscillator reads EN and RUN and, while either is above 0.3 V, drives a resistor of its own with edges that force a time point at least every 20 ns (`STEP_NS` in `falbuck/benches.py`). Between bursts the step is capped at 100 ns by the transient's own limit (`QUIET_STEP_NS`). With a 1 us limit there, `mode_sweep` flipped the mode latch after a 0.78 us step at the point where EN first began to move.
+
+Every switching bench also fails on a latch change that no input explains (`falbuck.benches.check_latches`), so a flip can no longer pass as a result.
+
+## Comparison at tt
+
+Both valley benches were run at tt with the cap at 2, 20, 50 and 100 ns and with no cap inside the bursts (`make review-time-step`, configuration `review/time_step.toml`, one run each, on the circuits of this commit). The 2 ns run is the reference. CPU is user seconds of the whole command, trim run included, with five runs sharing the machine.
+
+| Cap (ns) | `valley_bb` on-time (us) | valley (V) | rise (mV) | CPU (s) | `valley_buck` on-time (us) | valley (V) | rise (mV) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|
+| 2 | 0.65160 to 0.65685 | 1.4959 | 1.929 | 676 | 0.65159 to 0.65700 | 1.4966 | 27.78 | 591 |
+| 20 | 0.65138 to 0.65651 | 1.4959 | 1.930 | 240 | 0.65140 to 0.65690 | 1.4966 | 27.80 | 252 |
+| 50 | 0.65111 to 0.65630 | 1.4959 | 1.931 | 235 | 0.60720 to 0.65661 | 1.4966 | 27.78 | 224 |
+| 100 | limit latch flipped at 847.725 us | | | 229 | 0.64730 to 0.65625 | 1.4966 | 27.68 | 228 |
+| none | mode latch flipped at 834.047 us | | | 120 | RUN latch flipped at 880.797 us | | | 105 |
+
+At 20 ns every on-time lies within 0.04 % of the 2 ns run, the valleys agree to 0.1 mV and the rise per burst to 0.02 mV. At 50 ns one buck on-time came out 6.8 % short, and at 100 ns the buck-boost run flipped the limit latch. The cap is therefore 20 ns, at about 40 % of the CPU of a 2 ns cap.
+
+## Flips that remain
+
+A cap does not remove every flip. In `mode_sweep` at tt the limit latch was set in one step of about 1.2 ns, with ILIM and LSETB steady at both ends of the step, while the inductor current stood at 148 mA and the limit comparator's second stage (TBB) was crossing half the supply. That set is a true current-limit trip that the solver took in one step, so the latch check counts TBB and TBK past half as a cause for the limit latch. A flip of the mode latch at 33 mA in a `start_empty` run at fast_hot, with a 0 V source added in series with the inductor to sense its current, has no such cause and still fails that run.
