@@ -30,9 +30,9 @@ STEP_NS = 100
 # which it may rise, and those of the other gate through which it may fall
 LATCHES = {
     "RUN": ("xdut.run", ["xdut.xlogic.preb", "xdut.xlogic.f2"], ["xdut.bias_ok", "xdut.xlogic.f3"]),
-    "STARTED": ("xdut.xlogic.started", ["xdut.xlogic.phib"], ["xdut.run"]),
-    "mode": ("xdut.mode", ["xdut.xlogic.msetb"], ["xdut.xlogic.mresetb", "xdut.bias_ok"]),
-    "limit": ("xdut.xlogic.lim", ["xdut.xlogic.lsetb"], ["xdut.phi", "xdut.bias_ok"]),
+    "STARTED": ("xdut.xlogic.started", ["xdut.xlogic.ssetb"], ["xdut.run"]),
+    "mode": ("xdut.mode", ["xdut.xlogic.msetb", "xdut.bias_ok"], ["xdut.xlogic.mresetb"]),
+    "limit": ("xdut.xlogic.lim", ["xdut.xlogic.lsetb"], ["xdut.xlogic.phid", "xdut.bias_ok"]),
 }
 
 DUT = f"""
