@@ -24,11 +24,14 @@ Rbkhi bkhis buckhi 2k
 * gate drives stand in for the drivers, 5 ns edges through 20 ohm
 Vgbb gbbs 0 pwl(0 0 1u 0 1.005u {vdd} 2.5u {vdd} 2.505u 0)
 Rgtnbb gbbs gtnbb 20
+Rgtwbb gbbs gtwbb 20
 Rgbbb gbbs gbbb 20
 Vgpbb gpbbs 0 pwl(0 {vdd} 1u {vdd} 1.005u 0 2.5u 0 2.505u {vdd})
 Rgtpbb gpbbs gtpbb 20
 Vgpbk gpbks 0 pwl(0 {vdd} 1u {vdd} 1.005u 0 5u 0 5.005u {vdd})
 Rgtpbk gpbks gtpbk 20
+Vgwbk gwbks 0 pwl(0 0 1u 0 1.005u {vdd} 5u {vdd} 5.005u 0)
+Rgtwbk gwbks gtwbk 20
 Rgtnbk gtnbk 0 20
 Rgbbk gbbk 0 20
 
@@ -48,7 +51,7 @@ Vibibk ibibko ibibk 0
 * buck-boost leg, both switches on
 Vinbb vinbb 0 {vin_bb}
 Xsrcbb vinbb vinpbb ext_source
-Xswbb vinpbb lx1bb lx2bb 0 gtnbb gtpbb gbbb snsnbb snspbb power_switches
+Xswbb vinpbb lx1bb lx2bb 0 gtnbb gtpbb gbbb snsnbb snspbb gtwbb vstor power_switches
 Vilbb lx1bb lx1lbb 0
 Xlbb lx1lbb lx2bb ext_inductor
 Xd1bb 0 lx1bb ext_schottky
@@ -60,7 +63,7 @@ Xilbb vsbb 0 run onbb bucklo vrefbbb ibibb lx1bb lx2bb snsnbb snspbb ilimbb ilim
 * buck leg, TG PMOS only
 Vinbk vinbk 0 {vin_buck}
 Xsrcbk vinbk vinpbk ext_source
-Xswbk vinpbk lx1bk lx2bk 0 gtnbk gtpbk gbbk snsnbk snspbk power_switches
+Xswbk vinpbk lx1bk lx2bk 0 gtnbk gtpbk gbbk snsnbk snspbk gtwbk vstor power_switches
 Vilbk lx1bk lx1lbk 0
 Xlbk lx1lbk lx2bk ext_inductor
 Xd1bk 0 lx1bk ext_schottky

@@ -1,10 +1,11 @@
 * switch_block_ron: on-resistance of the buck transmission gate and the boost switch, gates at VSTOR levels
 .param current=10m
 
-* buck-boost drive (both TG halves) at 0.6 V and 1.2 V in; buck drive (PMOS half only) at 2.5 V in
-xsw06 vinp06 lx106 lxb06 0 vstor 0 vstor sn06 sp06 power_switches
-xsw12 vinp12 lx112 lxb12 0 vstor 0 vstor sn12 sp12 power_switches
-xsw25 vinp25 lx125 lxb25 0 0 0 0 sn25 sp25 power_switches
+* buck-boost drive (both TG halves) at 0.6 V and 1.2 V in; buck drive (PMOS half only) at 2.5 V in.
+* The well tie is on in every copy, as in an on-time.
+xsw06 vinp06 lx106 lxb06 0 vstor 0 vstor sn06 sp06 vstor vstor power_switches
+xsw12 vinp12 lx112 lxb12 0 vstor 0 vstor sn12 sp12 vstor vstor power_switches
+xsw25 vinp25 lx125 lxb25 0 0 0 0 sn25 sp25 vstor vstor power_switches
 vstor vstor 0 {vdd}
 
 vin06 vinp06 0 0.6

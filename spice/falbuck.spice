@@ -8,8 +8,8 @@ xosc VSTOR VSS RUN VREF PHI VREFB IBM IBI osc
 xmode VSTOR VSS RUN VIN VREFB IBM BUCK mode_comp
 xilim VSTOR VSS RUN ON MODE VREFB IBI LX1 LX2 SNSN SNSP ILIM ilim
 xlogic VSTOR VSS EN BIAS_OK PHI BUCK ILIM RUN MODE ON ONBB ctrl_logic
-xdrv VSTOR VSS ON ONBB GTN GTP GB drivers
-xsw VIN LX1 LX2 VSS GTN GTP GB SNSN SNSP power_switches
+xdrv VSTOR VSS ON ONBB GTN GTP GB GTW drivers
+xsw VIN LX1 LX2 VSS GTN GTP GB SNSN SNSP GTW VSTOR power_switches
 
 * wire loads: core to oscillator and logic, about 300 um each
 Cw_vref VREF VSS 30f
@@ -36,4 +36,5 @@ Cw_snsp SNSP VSS 50f
 Cw_gtn GTN VSS 500f
 Cw_gtp GTP VSS 500f
 Cw_gb GB VSS 500f
+Cw_gtw GTW VSS 200f
 .ends falbuck

@@ -6,7 +6,7 @@ S {}
 E {}
 T {Gate drivers: tapered inverter chains, about five to one a stage} -400 -700 0 0 0.35 0.35 {}
 T {TG PMOS gate, low when on: three stages into about 25 pF} -100 -610 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 -530 0 0 {name=MPP1 L=0.5 W=5 nf=1 mult=1
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 -530 0 0 {name=MPP1 L=0.5 W=10 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
@@ -14,7 +14,7 @@ C {lab_pin.sym} 220 -560 0 1 {name=l1 lab=VSTOR}
 C {lab_pin.sym} 180 -530 0 0 {name=l2 lab=ON}
 C {lab_pin.sym} 220 -500 0 1 {name=l3 lab=GTP1}
 C {lab_pin.sym} 220 -530 0 1 {name=l4 lab=VSTOR}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 -370 0 0 {name=MNP1 L=0.5 W=2 nf=1 mult=1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 200 -370 0 0 {name=MNP1 L=0.5 W=4 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -46,7 +46,7 @@ C {lab_pin.sym} 620 -560 0 1 {name=l17 lab=VSTOR}
 C {lab_pin.sym} 580 -530 0 0 {name=l18 lab=GTP2}
 C {lab_pin.sym} 620 -500 0 1 {name=l19 lab=GTP}
 C {lab_pin.sym} 620 -530 0 1 {name=l20 lab=VSTOR}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 -370 0 0 {name=MNP3 L=0.5 W=72 nf=7 mult=1
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 -370 0 0 {name=MNP3 L=0.5 W=12 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
@@ -192,3 +192,38 @@ C {ipin.sym} -400 -510 0 0 {name=p4 lab=ONBB}
 C {opin.sym} -400 -480 0 0 {name=p5 lab=GTN}
 C {opin.sym} -400 -450 0 0 {name=p6 lab=GTP}
 C {opin.sym} -400 -420 0 0 {name=p7 lab=GB}
+T {well-tie gate: NAND of GTP1 and GTP. It rises with GTP2, a stage before GTP starts
+to fall, and falls only once GTP is high again, so the tie holds the well while LX1 falls} -100 -860 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 200 -780 0 0 {name=MPW1 L=0.5 W=20 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 220 -810 0 1 {name=lwmpw1220810 lab=VSTOR}
+C {lab_pin.sym} 180 -780 0 0 {name=lwmpw1180780 lab=GTP1}
+C {lab_pin.sym} 220 -750 0 1 {name=lwmpw1220750 lab=GTW}
+C {lab_pin.sym} 220 -780 0 1 {name=lwmpw1220780 lab=VSTOR}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 400 -780 0 0 {name=MPW2 L=0.5 W=20 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 420 -810 0 1 {name=lwmpw2420810 lab=VSTOR}
+C {lab_pin.sym} 380 -780 0 0 {name=lwmpw2380780 lab=GTP}
+C {lab_pin.sym} 420 -750 0 1 {name=lwmpw2420750 lab=GTW}
+C {lab_pin.sym} 420 -780 0 1 {name=lwmpw2420780 lab=VSTOR}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 600 -780 0 0 {name=MNW1 L=0.5 W=16 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 620 -810 0 1 {name=lwmnw1620810 lab=GTW}
+C {lab_pin.sym} 580 -780 0 0 {name=lwmnw1580780 lab=GTP1}
+C {lab_pin.sym} 620 -750 0 1 {name=lwmnw1620750 lab=GTWS}
+C {lab_pin.sym} 620 -780 0 1 {name=lwmnw1620780 lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 800 -780 0 0 {name=MNW2 L=0.5 W=16 nf=2 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 820 -810 0 1 {name=lwmnw2820810 lab=GTWS}
+C {lab_pin.sym} 780 -780 0 0 {name=lwmnw2780780 lab=GTP}
+C {lab_pin.sym} 820 -750 0 1 {name=lwmnw2820750 lab=VSS}
+C {lab_pin.sym} 820 -780 0 1 {name=lwmnw2820780 lab=VSS}
+C {opin.sym} -400 -390 0 0 {name=p8 lab=GTW}
