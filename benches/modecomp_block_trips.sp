@@ -63,24 +63,31 @@ else
   echo "BUCK did not rise and fall under the burst"
 end
 
-* rising trip as the mode latch sees it: BUCK sampled 0.3 us after each RUN edge,
-* taken at the first high sample after the last low one
-let pulse = 0
-let last_low = -1
-while pulse < 150
-  let t_sample = 430.305u + pulse * 1.5u
-  meas tran buck_sample find v(buck) at=$&t_sample
-  if buck_sample < half
-    let last_low = pulse
+* rising trip as the mode latch sees it: BUCK sampled 0.3 us after each RUN edge, taken at the
+* first high sample after the last low one; then the same 0.2 us after RUN, where BUCK must
+* already be valid
+foreach delay 0.305 0.205
+  let pulse = 0
+  let last_low = -1
+  while pulse < 150
+    let t_sample = 430u + $delay * 1u + pulse * 1.5u
+    meas tran buck_sample find v(buck) at=$&t_sample
+    if buck_sample < half
+      let last_low = pulse
+    end
+    let pulse = pulse + 1
   end
-  let pulse = pulse + 1
-end
-if last_low >= 0 and last_low < 149
-  let t_trip = 430.305u + (last_low + 1) * 1.5u
-  meas tran trip_rise_sampled_v find v(vin) at=$&t_trip
-  echo "trip_rise_sampled_v = $&trip_rise_sampled_v"
-else
-  echo "the sampled BUCK never changed from low to high"
+  if last_low >= 0 and last_low < 149
+    let t_trip = 430u + $delay * 1u + (last_low + 1) * 1.5u
+    meas tran sampled_trip find v(vin) at=$&t_trip
+    if $delay > 0.3
+      echo "trip_rise_sampled_v = $&sampled_trip"
+    else
+      echo "trip_rise_early_v = $&sampled_trip"
+    end
+  else
+    echo "the sampled BUCK never changed from low to high"
+  end
 end
 .endc
 .end

@@ -109,7 +109,7 @@ T {long NMOS sets the delay} 60 270 0 0 0.2 0.2 {}
 T {RUND: RUN delayed by about 0.3 us on its rise, cleared at once with RUN} -100 360 0 0 0.2 0.2 {}
 T {the resistor units match those of the mode comparator's divider} -100 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 480 0 0 {name=RR1
-L=209.5
+L=249.3
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -117,7 +117,7 @@ C {lab_pin.sym} 0 450 0 1 {name=l73 lab=RUN}
 C {lab_pin.sym} 0 510 0 1 {name=l74 lab=RD1}
 C {lab_pin.sym} -20 480 0 0 {name=l75 lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 100 480 0 0 {name=RR2
-L=209.5
+L=249.3
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -125,7 +125,7 @@ C {lab_pin.sym} 100 450 0 1 {name=l76 lab=RD1}
 C {lab_pin.sym} 100 510 0 1 {name=l77 lab=RD2}
 C {lab_pin.sym} 80 480 0 0 {name=l78 lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 200 480 0 0 {name=RR3
-L=209.5
+L=249.3
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -133,7 +133,7 @@ C {lab_pin.sym} 200 450 0 1 {name=l79 lab=RD2}
 C {lab_pin.sym} 200 510 0 1 {name=l80 lab=RD3}
 C {lab_pin.sym} 180 480 0 0 {name=l81 lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 300 480 0 0 {name=RR4
-L=209.5
+L=249.3
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -141,14 +141,14 @@ C {lab_pin.sym} 300 450 0 1 {name=l82 lab=RD3}
 C {lab_pin.sym} 300 510 0 1 {name=l83 lab=RD4}
 C {lab_pin.sym} 280 480 0 0 {name=l84 lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 400 480 0 0 {name=RR5
-L=209.5
+L=249.3
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 400 450 0 1 {name=l85 lab=RD4}
 C {lab_pin.sym} 400 510 0 1 {name=l86 lab=RCN}
 C {lab_pin.sym} 380 480 0 0 {name=l87 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 550 620 0 0 {name=CR model=cap_mim_m3_1 W=14.2 L=14.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 550 620 0 0 {name=CR model=cap_mim_m3_1 W=13 L=13 MF=1 spiceprefix=X}
 C {lab_pin.sym} 550 590 0 1 {name=l88 lab=RCN}
 C {lab_pin.sym} 550 650 0 1 {name=l89 lab=VSS}
 C {logic/logic_inv.sym} 0 620 0 0 {name=XRI}

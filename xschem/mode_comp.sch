@@ -28,14 +28,14 @@ C {lab_pin.sym} -180 -130 0 1 {name=l5 lab=RUNB}
 C {lab_pin.sym} -180 -70 0 1 {name=l6 lab=VSS}
 C {lab_pin.sym} -220 -100 0 0 {name=l7 lab=RUN}
 C {lab_pin.sym} -180 -100 0 1 {name=l8 lab=VSS}
-T {VIN divider, units 209.5 um (210 kohm), 12 under Y, 0.4 unit between Y and X,
-10 over the RUN switch: 4.7 Mohm, 0.64 uA at 3 V in. Y / VIN = 12/22.4 sets the rising
+T {VIN divider, units 249.3 um (250 kohm), 12 under Y, 0.4 unit between Y and X,
+10 over the RUN switch: 5.6 Mohm, 0.54 uA at 3 V in. Y / VIN = 12/22.4 sets the rising
 trip (2.24 V), X / VIN = 12.4/22.4 the falling trip (2.17 V). The switch sits over the taps,
 so while RUN is low the taps rest at VSS and rise from below when RUN comes, never
 passing through a false buck decision; it sits near the string's middle, so the
 slowest settling mode of the string is nearly cancelled.} -400 -1100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} -300 900 0 0 {name=R1
-L=209.5
+L=249.3
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -43,7 +43,7 @@ C {lab_pin.sym} -300 870 0 1 {name=l9 lab=D1}
 C {lab_pin.sym} -300 930 0 1 {name=l10 lab=VSS}
 C {lab_pin.sym} -320 900 0 0 {name=l11 lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} -200 900 0 0 {name=R2
-L=209.5
+L=249.3
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -51,7 +51,7 @@ C {lab_pin.sym} -200 870 0 1 {name=l12 lab=D2}
 C {lab_pin.sym} -200 930 0 1 {name=l13 lab=D1}
 C {lab_pin.sym} -220 900 0 0 {name=l14 lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} -100 900 0 0 {name=R3
-L=209.5
+L=249.3
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -59,7 +59,7 @@ C {lab_pin.sym} -100 870 0 1 {name=l15 lab=D3}
 C {lab_pin.sym} -100 930 0 1 {name=l16 lab=D2}
 C {lab_pin.sym} -120 900 0 0 {name=l17 lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 900 0 0 {name=R4
-L=209.5
+L=249.3
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -67,7 +67,7 @@ C {lab_pin.sym} 0 870 0 1 {name=l18 lab=D4}
 C {lab_pin.sym} 0 930 0 1 {name=l19 lab=D3}
 C {lab_pin.sym} -20 900 0 0 {name=l20 lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 100 900 0 0 {name=R5
-L=209.5
+L=249.3
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -75,7 +75,7 @@ C {lab_pin.sym} 100 870 0 1 {name=l21 lab=D5}
 C {lab_pin.sym} 100 930 0 1 {name=l22 lab=D4}
 C {lab_pin.sym} 80 900 0 0 {name=l23 lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 200 900 0 0 {name=R6
-L=209.5
+L=249.3
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -83,7 +83,7 @@ C {lab_pin.sym} 200 870 0 1 {name=l24 lab=D6}
 C {lab_pin.sym} 200 930 0 1 {name=l25 lab=D5}
 C {lab_pin.sym} 180 900 0 0 {name=l26 lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 300 900 0 0 {name=R7
-L=209.5
+L=249.3
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -91,7 +91,7 @@ C {lab_pin.sym} 300 870 0 1 {name=l27 lab=D7}
 C {lab_pin.sym} 300 930 0 1 {name=l28 lab=D6}
 C {lab_pin.sym} 280 900 0 0 {name=l29 lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 400 900 0 0 {name=R8
-L=209.5
+L=249.3
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -99,7 +99,7 @@ C {lab_pin.sym} 400 870 0 1 {name=l30 lab=D8}
 C {lab_pin.sym} 400 930 0 1 {name=l31 lab=D7}
 C {lab_pin.sym} 380 900 0 0 {name=l32 lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 500 900 0 0 {name=R9
-L=209.5
+L=249.3
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -107,7 +107,7 @@ C {lab_pin.sym} 500 870 0 1 {name=l33 lab=D9}
 C {lab_pin.sym} 500 930 0 1 {name=l34 lab=D8}
 C {lab_pin.sym} 480 900 0 0 {name=l35 lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 600 900 0 0 {name=R10
-L=209.5
+L=249.3
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -115,7 +115,7 @@ C {lab_pin.sym} 600 870 0 1 {name=l36 lab=D10}
 C {lab_pin.sym} 600 930 0 1 {name=l37 lab=D9}
 C {lab_pin.sym} 580 900 0 0 {name=l38 lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 700 900 0 0 {name=R11
-L=209.5
+L=249.3
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -123,7 +123,7 @@ C {lab_pin.sym} 700 870 0 1 {name=l39 lab=D11}
 C {lab_pin.sym} 700 930 0 1 {name=l40 lab=D10}
 C {lab_pin.sym} 680 900 0 0 {name=l41 lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 800 900 0 0 {name=R12
-L=209.5
+L=249.3
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -131,7 +131,7 @@ C {lab_pin.sym} 800 870 0 1 {name=l42 lab=Y}
 C {lab_pin.sym} 800 930 0 1 {name=l43 lab=D11}
 C {lab_pin.sym} 780 900 0 0 {name=l44 lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1000 900 0 0 {name=RH
-L=83.2
+L=99.0
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -140,7 +140,7 @@ C {lab_pin.sym} 1000 930 0 1 {name=l46 lab=Y}
 C {lab_pin.sym} 980 900 0 0 {name=l47 lab=VSS}
 T {0.4 unit} 1020 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1300 900 0 0 {name=R13
-L=209.5
+L=249.3
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -148,7 +148,7 @@ C {lab_pin.sym} 1300 870 0 1 {name=l48 lab=U1}
 C {lab_pin.sym} 1300 930 0 1 {name=l49 lab=T}
 C {lab_pin.sym} 1280 900 0 0 {name=l50 lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1400 900 0 0 {name=R14
-L=209.5
+L=249.3
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -156,7 +156,7 @@ C {lab_pin.sym} 1400 870 0 1 {name=l51 lab=U2}
 C {lab_pin.sym} 1400 930 0 1 {name=l52 lab=U1}
 C {lab_pin.sym} 1380 900 0 0 {name=l53 lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1500 900 0 0 {name=R15
-L=209.5
+L=249.3
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -164,7 +164,7 @@ C {lab_pin.sym} 1500 870 0 1 {name=l54 lab=U3}
 C {lab_pin.sym} 1500 930 0 1 {name=l55 lab=U2}
 C {lab_pin.sym} 1480 900 0 0 {name=l56 lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1600 900 0 0 {name=R16
-L=209.5
+L=249.3
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -172,7 +172,7 @@ C {lab_pin.sym} 1600 870 0 1 {name=l57 lab=U4}
 C {lab_pin.sym} 1600 930 0 1 {name=l58 lab=U3}
 C {lab_pin.sym} 1580 900 0 0 {name=l59 lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1700 900 0 0 {name=R17
-L=209.5
+L=249.3
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -180,7 +180,7 @@ C {lab_pin.sym} 1700 870 0 1 {name=l60 lab=U5}
 C {lab_pin.sym} 1700 930 0 1 {name=l61 lab=U4}
 C {lab_pin.sym} 1680 900 0 0 {name=l62 lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1800 900 0 0 {name=R18
-L=209.5
+L=249.3
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -188,7 +188,7 @@ C {lab_pin.sym} 1800 870 0 1 {name=l63 lab=U6}
 C {lab_pin.sym} 1800 930 0 1 {name=l64 lab=U5}
 C {lab_pin.sym} 1780 900 0 0 {name=l65 lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1900 900 0 0 {name=R19
-L=209.5
+L=249.3
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -196,7 +196,7 @@ C {lab_pin.sym} 1900 870 0 1 {name=l66 lab=U7}
 C {lab_pin.sym} 1900 930 0 1 {name=l67 lab=U6}
 C {lab_pin.sym} 1880 900 0 0 {name=l68 lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2000 900 0 0 {name=R20
-L=209.5
+L=249.3
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -204,7 +204,7 @@ C {lab_pin.sym} 2000 870 0 1 {name=l69 lab=U8}
 C {lab_pin.sym} 2000 930 0 1 {name=l70 lab=U7}
 C {lab_pin.sym} 1980 900 0 0 {name=l71 lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2100 900 0 0 {name=R21
-L=209.5
+L=249.3
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -212,7 +212,7 @@ C {lab_pin.sym} 2100 870 0 1 {name=l72 lab=U9}
 C {lab_pin.sym} 2100 930 0 1 {name=l73 lab=U8}
 C {lab_pin.sym} 2080 900 0 0 {name=l74 lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2200 900 0 0 {name=R22
-L=209.5
+L=249.3
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -220,7 +220,7 @@ C {lab_pin.sym} 2200 870 0 1 {name=l75 lab=VIN}
 C {lab_pin.sym} 2200 930 0 1 {name=l76 lab=U9}
 C {lab_pin.sym} 2180 900 0 0 {name=l77 lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} -500 900 0 0 {name=RD1
-L=209.5
+L=249.3
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -228,7 +228,7 @@ C {lab_pin.sym} -500 870 0 1 {name=l78 lab=VSS}
 C {lab_pin.sym} -500 930 0 1 {name=l79 lab=VSS}
 C {lab_pin.sym} -520 900 0 0 {name=l80 lab=VSS}
 C {sky130_fd_pr/res_high_po_0p35.sym} 2400 900 0 0 {name=RD2
-L=209.5
+L=249.3
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
@@ -252,13 +252,13 @@ C {lab_pin.sym} 1170 520 0 1 {name=l88 lab=T}
 C {lab_pin.sym} 1170 580 0 1 {name=l89 lab=X}
 C {lab_pin.sym} 1130 550 0 0 {name=l90 lab=RUNB}
 C {lab_pin.sym} 1170 550 0 1 {name=l91 lab=VSTOR}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 550 0 0 {name=CT model=cap_mim_m3_1 W=3.3 L=3.3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 550 0 0 {name=CT model=cap_mim_m3_1 W=3.6 L=3.6 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1400 520 0 1 {name=l92 lab=T}
 C {lab_pin.sym} 1400 580 0 1 {name=l93 lab=VSS}
 T {CT holds the charge that the taps and the
 lower string take when RUN closes the switch,
 so the taps land near their final value
-(24 fF, sized by simulation)} 1440 420 0 0 0.2 0.2 {}
+(28 fF, sized by simulation)} 1440 420 0 0 0.2 0.2 {}
 T {RUN switch, under 10 kohm
 (0.05 unit) at 1.2 V} 1190 500 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_g5v0d10v5.sym} 500 700 0 0 {name=MYN L=0.5 W=0.42 nf=1 mult=1
