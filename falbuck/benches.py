@@ -62,7 +62,8 @@ CORE_GUESS = """
 
 POWER_STAGE = """
 xsrc vinsrc vin ext_source
-xl lx1 lx2 ext_inductor
+vsense lx1 lxs 0
+xl lxs lx2 ext_inductor
 xd1 0 lx1 ext_schottky
 xd2 lx2 vout ext_schottky
 """
@@ -504,6 +505,122 @@ def startup_bench(environment, ramp_us=100, stop_ms=5):
     print(f"run_max_v = {table['v(run)'].max():.6g}")
 
 
+
+def mode_step_bench(environment, low=2.10, high=2.60, precharge_v=1.56, delay_us=20, edge_us=2, step_ns=2):
+    """A buck-boost burst at 2.10 V in, then VIN steps to 2.60 V between bursts: the peak current
+    of the next burst's first pulse, which starts in the mode that the last burst left.
+    """
+    from . import pulses
+
+    code = production_trim(environment)
+    half = environment.vdd / 2
+    vectors = ["v(vout)", "v(xdut.en)", "v(xdut.phi)", "v(xdut.gb)", "v(vin)", "i(vsense)", *latch_vectors()]
+    control = [f"save {' '.join(vectors)}",
+               f"stop when v(xdut.en) > {half}",
+               "tran 1u 3m 0 1u",
+               "delete all",
+               f"stop when v(xdut.en) < {half}",
+               "resume",
+               f"let step = time[length(time) - 1] + {delay_us}u",
+               f"let edge = step + {edge_us}u",
+               f"alter @vinsrc[pwl] = [ 0 {low} $&step {low} $&edge {high} 1 {high} ]",
+               "delete all",
+               f"stop when v(xdut.en) > {half}",
+               "resume",
+               f"let finish = time[length(time) - 1] + {1.5 * CYCLE_US}u",
+               "delete all",
+               "stop when time > $&finish",
+               "resume",
+               *record("step.dat", vectors)]
+    body = "\n".join([
+        DUT, OP_GUESS, POWER_STAGE, trim_sources(code, environment.vdd),
+        f"vstor vstor 0 {environment.vdd}",
+        f"vinsrc vinsrc 0 pwl(0 {low} 1 {low})",
+        precharged_output(precharge_v),
+        f"iload vout 0 {LOAD_A}",
+        sim.step_cap(["xdut.en", "xdut.run"], step_ns),
+        ".control", *control, ".endc",
+    ])
+    sim.require_operating_point(sim.run(environment, "step", sim.deck(environment, "step", body)), "step")
+    table = sim.read_table(environment.folder / "step.dat", ["time", *vectors])
+    check_latches(table, environment.vdd)
+    time = table["time"]
+    found = waveform.bursts(time, table["v(xdut.en)"], environment.vdd, open_end=True)
+    if len(found) != 2:
+        raise MeasurementError(f"{len(found)} bursts, not two")
+    (first_start, first_end), (second_start, _) = found
+    vin = table["v(vin)"]
+    if abs(waveform.at(time, vin, first_end)[0] - low) > 0.05 or abs(waveform.at(time, vin, second_start)[0] - high) > 0.05:
+        raise MeasurementError("VIN did not step between the bursts")
+
+    # the case needs the first burst to leave the mode latch in buck-boost
+    last_rise = waveform.crossings(time, table["v(xdut.phi)"], half, "rise")
+    last_rise = last_rise[last_rise < first_end][-1]
+    _, last_fall = pulses.on_time_after(time, table["v(xdut.phi)"], environment.vdd, last_rise - 1e-9)
+    if pulses.gate_high_time(time, table["v(xdut.gb)"], environment.vdd, last_rise, last_fall) < 0.3e-6:
+        raise MeasurementError("the first burst did not end in buck-boost, so the stale-mode case was not run")
+
+    rise, fall = pulses.on_time_after(time, table["v(xdut.phi)"], environment.vdd, second_start - 0.1e-6)
+    stale = pulses.gate_high_time(time, table["v(xdut.gb)"], environment.vdd, rise, fall)
+    peak = pulses.first_pulse_peak(time, table["i(vsense)"], table["v(xdut.phi)"], environment.vdd, second_start - 0.1e-6)
+    print(f"stale_mode_us = {stale * 1e6:.6g}")
+    print(f"first_on_us = {(fall - rise) * 1e6:.6g}")
+    print(f"peak_ma = {peak * 1e3:.6g}")
+
+
+def powerup_peak_bench(environment, vin=2.5, precharge_v=1.48, window_us=4, step_ns=2):
+    """VSTOR ramps up with the output charged below its lower trip, so a burst starts once BIAS_OK
+    rises: the peak current of its first pulse. The macro starts at the default code 1000.
+    """
+    from . import pulses
+
+    half = environment.vdd / 2
+    vectors = ["v(vout)", "v(xdut.bias_ok)", "v(xdut.en)", "v(xdut.phi)", "v(xdut.gb)", "i(vsense)", *latch_vectors()]
+    body = "\n".join([
+        DUT, POWER_STAGE, trim_ties(trim.MEASURED_CODE),
+        f"vstorsrc vstorsrc 0 pwl(0 0 100u {environment.vdd})",
+        "rstor vstorsrc vstor 1",
+        f"vinsrc vinsrc 0 {vin}",
+        "xc vout 0 ext_cout",
+        f"iload vout 0 {LOAD_A}",
+        f".ic v(vout)={precharge_v} v(xc.m)={precharge_v}",
+        # capped from BIAS_OK on: at 1 us steps between BIAS_OK and EN the mode latch came out
+        # flipped, with its inputs steady, the moment the step shrank for the burst
+        sim.step_cap(["xdut.en", "xdut.run", "xdut.bias_ok"], step_ns),
+        ".control",
+        f"save {' '.join(vectors)}",
+        f"stop when v(xdut.bias_ok) > {half}",
+        "tran 1u 5m 0 1u uic",
+        "delete all",
+        f"stop when v(xdut.phi) > {half}",
+        "resume",
+        f"let finish = time[length(time) - 1] + {window_us}u",
+        "delete all",
+        "stop when time > $&finish",
+        "resume",
+        *record("powerup.dat", vectors),
+        ".endc",
+    ])
+    sim.run(environment, "powerup", sim.deck(environment, "powerup", body))
+    table = sim.read_table(environment.folder / "powerup.dat", ["time", *vectors])
+    time = table["time"]
+    ready = waveform.crossings(time, table["v(xdut.bias_ok)"], half, "rise")
+    if not len(ready):
+        raise MeasurementError("BIAS_OK never rose")
+    released = time >= ready[0]
+    check_latches({key: value[released] for key, value in table.items()}, environment.vdd)
+    if numpy.any(waveform.crossings(time, table["v(xdut.phi)"], half, "rise") < ready[0]):
+        raise MeasurementError("the oscillator pulsed before BIAS_OK")
+    if waveform.at(time, table["v(vout)"], ready[0])[0] > 1.5:
+        raise MeasurementError("the output was above its lower trip when BIAS_OK rose")
+    rise, fall = pulses.on_time_after(time, table["v(xdut.phi)"], environment.vdd, ready[0])
+    boost = pulses.gate_high_time(time, table["v(xdut.gb)"], environment.vdd, rise, fall)
+    peak = pulses.first_pulse_peak(time, table["i(vsense)"], table["v(xdut.phi)"], environment.vdd, ready[0])
+    print(f"bias_ok_us = {ready[0] * 1e6:.6g}")
+    print(f"boost_on_us = {boost * 1e6:.6g}")
+    print(f"first_on_us = {(fall - rise) * 1e6:.6g}")
+    print(f"peak_ma = {peak * 1e3:.6g}")
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="falbuck command benches, run by signoff")
     commands = parser.add_subparsers(dest="bench", required=True)
@@ -519,6 +636,8 @@ def main(argv=None):
     commands.add_parser("burst_ends", help="review run: EN falling inside an on-time ends the burst cleanly")
     commands.add_parser("powerup_latches", help="review run: no switch conducts before BIAS_OK with every latch forced on")
     commands.add_parser("mode_sweep", help="production trim, then VIN steps 2.10, 2.60, 2.10 V with one burst at each")
+    commands.add_parser("mode_step", help="production trim, then the first pulse after VIN steps from 2.10 to 2.60 V between bursts")
+    commands.add_parser("powerup_peak", help="the first pulse after power-up at 2.5 V in")
     parser.add_argument("--step-ns", type=float, default=STEP_NS, help="longest time step while EN or RUN is high")
     args = parser.parse_args(argv)
     try:
@@ -534,6 +653,10 @@ def main(argv=None):
             powerup_latch_bench(environment)
         elif args.bench == "mode_sweep":
             mode_sweep_bench(environment, step_ns=args.step_ns)
+        elif args.bench == "mode_step":
+            mode_step_bench(environment)
+        elif args.bench == "powerup_peak":
+            powerup_peak_bench(environment)
         else:
             valley_bench(environment, args.vin, args.buck, step_ns=args.step_ns)
     except (SimulationError, MeasurementError, trim.TrimError, trim.TrimRejected) as error:

@@ -148,7 +148,7 @@ mult=1}
 C {lab_pin.sym} 400 450 0 1 {name=l85 lab=RD4}
 C {lab_pin.sym} 400 510 0 1 {name=l86 lab=RCN}
 C {lab_pin.sym} 380 480 0 0 {name=l87 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 550 620 0 0 {name=CR model=cap_mim_m3_1 W=13 L=13 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 550 620 0 0 {name=CR model=cap_mim_m3_1 W=11.3 L=11.3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 550 590 0 1 {name=l88 lab=RCN}
 C {lab_pin.sym} 550 650 0 1 {name=l89 lab=VSS}
 C {logic/logic_inv.sym} 0 620 0 0 {name=XRI}

@@ -1,13 +1,26 @@
-# Mode latch open before the first pulse of a burst
+# Mode latch: when it is written
 
-## What failed
+## Design
 
-The first cut of `ctrl_logic` opened the mode latch whenever RUN was high and PHI low. The sequence bench (`logic_block_sequence`, all three corners) raised RUN 0.2 us before PHI, and in that gap the latch copied BUCK. The first pulse of the burst then ran in buck-boost although the latch held buck from the last burst.
+The mode latch holds MODE (high is buck). BIAS_OK low forces it to buck, which is harmless at any input because the inductor then carries no current below VOUT. While a burst runs it copies BUCK in two windows:
 
-## Cause
+| Window | Condition |
+|---|---|
+| first on-time of a burst | RUND high, PHI high, STARTED low |
+| every off-time | RUND high, PHID low |
 
-RUN high with PHI low is true in two places: the off-times of a burst, and the short gap between RUN rising and the oscillator's first edge. In the macro that gap is only a few gate delays, but the mode comparator has just been powered and its output is low (buck-boost) there, so the latch can be written with a decision that was never made.
+RUND is RUN delayed on its rise by an RC of five high_po units (the mode comparator's unit) and a MIM capacitor of about 270 fF. It falls two gates after RUN, because RUN also enters its last NAND. STARTED is set by the first off-time after RUND and cleared with RUN. Outside the two windows, and while RUN is low, the latch keeps its value.
 
-## Fix
+| Corner | RUND after RUN | RUN clear after PHI falls |
+|---|---|---|
+| tt | 0.23 us | 2.2 ns |
+| slow_cold | 0.29 us | 2.9 ns |
+| fast_hot | 0.19 us | 1.9 ns |
 
-A small NAND latch (STARTED) is set by the first on-time of a burst and cleared with RUN. The mode latch is enabled by STARTED and PHI low, so it opens only in real off-times and keeps the last burst's mode for the first pulse. The sequence bench now expects that, and passes at tt, slow_cold and fast_hot with no errors.
+The oscillator starts with an on-time as soon as RUN rises, so RUND puts the sample about 0.3 us into the first pulse, after the mode comparator's 0.2 us. The short gap between RUN and the first PHI edge, which the first cut wrote by mistake, is covered by RUND too.
+
+## Burst ends
+
+The first cut enabled the latch with STARTED and PHI low, so at the end of a burst the window opened on the same PHI fall that clears RUN. The mode comparator pulls BUCK low as RUN falls, and the latch kept its mode only because STARTED fell about 0.5 ns before BUCKB rose.
+
+Now the off-time window waits for PHID, which falls some 30 ns to 64 ns after PHI, while RUND is low within 2 ns to 3.5 ns. The first-on-time window closes on PHIS, one inverter after PHI, and BUCKB reaches the latch some six gates later. `logic_block_sequence` covers both ends: a burst whose last off-time would read a changed BUCK, and a one-pulse burst whose BUCK falls 4 ns after PHI, as the comparator's output does.
