@@ -31,8 +31,8 @@ run
 meas tran run_a find v(run) at=1.5u
 meas tran on_a find v(on) at=1.5u
 meas tran mode_a find v(mode) at=1.5u
-meas tran on_b find v(on) at=2.15u
-meas tran onbb_b find v(onbb) at=2.15u
+meas tran on_b find v(on) at=2.1u
+meas tran onbb_b find v(onbb) at=2.1u
 meas tran mode_c find v(mode) at=2.5u
 meas tran onbb_c find v(onbb) at=2.5u
 meas tran mode_d find v(mode) at=3.3u

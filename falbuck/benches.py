@@ -506,69 +506,60 @@ def startup_bench(environment, ramp_us=100, stop_ms=5):
 
 
 
-def mode_step_bench(environment, low=2.10, high=2.60, precharge_v=1.56, delay_us=20, edge_us=2, step_ns=2):
-    """A buck-boost burst at 2.10 V in, then VIN steps to 2.60 V between bursts: the peak current
-    of the next burst's first pulse, which starts in the mode that the last burst left.
+def mode_step_bench(environment, low=2.10, high=2.60, precharge_v=1.56, step_us=100, edge_us=2, step_ns=2):
+    """The first pulse of a burst after VIN has stepped from 2.10 V to 2.60 V since the last burst.
+
+    The mode latch starts in buck-boost (by .ic through the operating point), as a burst at 2.10 V in
+    leaves it, and the output starts above its upper trip. VIN steps while the output coasts down.
     """
     from . import pulses
 
     code = production_trim(environment)
     half = environment.vdd / 2
-    vectors = ["v(vout)", "v(xdut.en)", "v(xdut.phi)", "v(xdut.gb)", "v(vin)", "i(vsense)", *latch_vectors()]
-    control = [f"save {' '.join(vectors)}",
-               f"stop when v(xdut.en) > {half}",
-               "tran 1u 3m 0 1u",
-               "delete all",
-               f"stop when v(xdut.en) < {half}",
-               "resume",
-               f"let step = time[length(time) - 1] + {delay_us}u",
-               f"let edge = step + {edge_us}u",
-               f"alter @vinsrc[pwl] = [ 0 {low} $&step {low} $&edge {high} 1 {high} ]",
-               "delete all",
-               f"stop when v(xdut.en) > {half}",
-               "resume",
-               f"let finish = time[length(time) - 1] + {1.5 * CYCLE_US}u",
-               "delete all",
-               "stop when time > $&finish",
-               "resume",
-               *record("step.dat", vectors)]
+    vectors = ["v(vout)", "v(xdut.en)", "v(xdut.phi)", "v(xdut.gb)", "v(xdut.mode)", "v(vin)", "i(vsense)", *latch_vectors()]
     body = "\n".join([
         DUT, OP_GUESS, POWER_STAGE, trim_sources(code, environment.vdd),
         f"vstor vstor 0 {environment.vdd}",
-        f"vinsrc vinsrc 0 pwl(0 {low} 1 {low})",
+        f"vinsrc vinsrc 0 pwl(0 {low} {step_us}u {low} {step_us + edge_us}u {high})",
         precharged_output(precharge_v),
         f"iload vout 0 {LOAD_A}",
+        f".ic v(xdut.mode)=0 v(xdut.xlogic.modeb)={environment.vdd}",
         sim.step_cap(["xdut.en", "xdut.run"], step_ns),
-        ".control", *control, ".endc",
+        ".control",
+        f"save {' '.join(vectors)}",
+        f"stop when v(xdut.en) > {half}",
+        # 50 ns at most while the output coasts: at 1 us steps the mode latch came out flipped,
+        # with its inputs steady, once the step shrank for the burst
+        "tran 1u 3m 0 50n",
+        f"let finish = time[length(time) - 1] + {1.5 * CYCLE_US}u",
+        "delete all",
+        "stop when time > $&finish",
+        "resume",
+        *record("step.dat", vectors),
+        ".endc",
     ])
     sim.require_operating_point(sim.run(environment, "step", sim.deck(environment, "step", body)), "step")
     table = sim.read_table(environment.folder / "step.dat", ["time", *vectors])
     check_latches(table, environment.vdd)
-    time = table["time"]
+    time, vin = table["time"], table["v(vin)"]
     found = waveform.bursts(time, table["v(xdut.en)"], environment.vdd, open_end=True)
-    if len(found) != 2:
-        raise MeasurementError(f"{len(found)} bursts, not two")
-    (first_start, first_end), (second_start, _) = found
-    vin = table["v(vin)"]
-    if abs(waveform.at(time, vin, first_end)[0] - low) > 0.05 or abs(waveform.at(time, vin, second_start)[0] - high) > 0.05:
-        raise MeasurementError("VIN did not step between the bursts")
+    if len(found) != 1:
+        raise MeasurementError(f"{len(found)} bursts, not one")
+    start = found[0][0]
+    if abs(vin[0] - low) > 0.05 or abs(waveform.at(time, vin, start)[0] - high) > 0.05 or start < (step_us + edge_us) * 1e-6:
+        raise MeasurementError("VIN did not step from its low to its high level before the burst")
+    if waveform.at(time, table["v(xdut.mode)"], start)[0] > half:
+        raise MeasurementError("the mode latch was not in buck-boost when the burst started, so the stale-mode case was not run")
 
-    # the case needs the first burst to leave the mode latch in buck-boost
-    last_rise = waveform.crossings(time, table["v(xdut.phi)"], half, "rise")
-    last_rise = last_rise[last_rise < first_end][-1]
-    _, last_fall = pulses.on_time_after(time, table["v(xdut.phi)"], environment.vdd, last_rise - 1e-9)
-    if pulses.gate_high_time(time, table["v(xdut.gb)"], environment.vdd, last_rise, last_fall) < 0.3e-6:
-        raise MeasurementError("the first burst did not end in buck-boost, so the stale-mode case was not run")
-
-    rise, fall = pulses.on_time_after(time, table["v(xdut.phi)"], environment.vdd, second_start - 0.1e-6)
+    rise, fall = pulses.on_time_after(time, table["v(xdut.phi)"], environment.vdd, start - 0.1e-6)
     stale = pulses.gate_high_time(time, table["v(xdut.gb)"], environment.vdd, rise, fall)
-    peak = pulses.first_pulse_peak(time, table["i(vsense)"], table["v(xdut.phi)"], environment.vdd, second_start - 0.1e-6)
+    peak = pulses.first_pulse_peak(time, table["i(vsense)"], table["v(xdut.phi)"], environment.vdd, start - 0.1e-6)
     print(f"stale_mode_us = {stale * 1e6:.6g}")
     print(f"first_on_us = {(fall - rise) * 1e6:.6g}")
     print(f"peak_ma = {peak * 1e3:.6g}")
 
 
-def powerup_peak_bench(environment, vin=2.5, precharge_v=1.48, window_us=4, step_ns=2):
+def powerup_peak_bench(environment, vin=2.5, precharge_v=1.44, window_us=4, step_ns=2):
     """VSTOR ramps up with the output charged below its lower trip, so a burst starts once BIAS_OK
     rises: the peak current of its first pulse. The macro starts at the default code 1000.
     """
@@ -584,13 +575,13 @@ def powerup_peak_bench(environment, vin=2.5, precharge_v=1.48, window_us=4, step
         "xc vout 0 ext_cout",
         f"iload vout 0 {LOAD_A}",
         f".ic v(vout)={precharge_v} v(xc.m)={precharge_v}",
-        # capped from BIAS_OK on: at 1 us steps between BIAS_OK and EN the mode latch came out
-        # flipped, with its inputs steady, the moment the step shrank for the burst
-        sim.step_cap(["xdut.en", "xdut.run", "xdut.bias_ok"], step_ns),
+        sim.step_cap(["xdut.en", "xdut.run"], step_ns),
         ".control",
         f"save {' '.join(vectors)}",
         f"stop when v(xdut.bias_ok) > {half}",
-        "tran 1u 5m 0 1u uic",
+        # 50 ns at most until the burst: at 1 us steps the mode latch came out flipped, with its
+        # inputs steady, once the step shrank
+        "tran 1u 5m 0 50n uic",
         "delete all",
         f"stop when v(xdut.phi) > {half}",
         "resume",

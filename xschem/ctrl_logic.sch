@@ -106,7 +106,7 @@ C {lab_pin.sym} 490 160 0 1 {name=l70 lab=PHID}
 C {lab_pin.sym} 450 120 0 0 {name=l71 lab=VSTOR}
 C {lab_pin.sym} 450 200 0 0 {name=l72 lab=VSS}
 T {long NMOS sets the delay} 60 270 0 0 0.2 0.2 {}
-T {RUND: RUN delayed by about 0.3 us on its rise, cleared at once with RUN} -100 360 0 0 0.2 0.2 {}
+T {RUND: RUN delayed by about 0.2 us on its rise, cleared at once with RUN} -100 360 0 0 0.2 0.2 {}
 T {the resistor units match those of the mode comparator's divider} -100 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 480 0 0 {name=RR1
 L=249.3
@@ -148,7 +148,7 @@ mult=1}
 C {lab_pin.sym} 400 450 0 1 {name=l85 lab=RD4}
 C {lab_pin.sym} 400 510 0 1 {name=l86 lab=RCN}
 C {lab_pin.sym} 380 480 0 0 {name=l87 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 550 620 0 0 {name=CR model=cap_mim_m3_1 W=11.3 L=11.3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 550 620 0 0 {name=CR model=cap_mim_m3_1 W=10.3 L=10.3 MF=1 spiceprefix=X}
 C {lab_pin.sym} 550 590 0 1 {name=l88 lab=RCN}
 C {lab_pin.sym} 550 650 0 1 {name=l89 lab=VSS}
 C {logic/logic_inv.sym} 0 620 0 0 {name=XRI}

@@ -9,15 +9,15 @@ The mode latch holds MODE (high is buck). BIAS_OK low forces it to buck, which i
 | first on-time of a burst | RUND high, PHI high, STARTED low |
 | every off-time | RUND high, PHID low |
 
-RUND is RUN delayed on its rise by an RC of five high_po units (the mode comparator's unit) and a MIM capacitor of about 270 fF. It falls two gates after RUN, because RUN also enters its last NAND. STARTED is set by the first off-time after RUND and cleared with RUN. Outside the two windows, and while RUN is low, the latch keeps its value.
+RUND is RUN delayed on its rise by an RC of five high_po units (the mode comparator's unit) and a MIM capacitor of about 230 fF. It falls two gates after RUN, because RUN also enters its last NAND. STARTED is set by the first off-time after RUND and cleared with RUN. Outside the two windows, and while RUN is low, the latch keeps its value.
 
 | Corner | RUND after RUN | RUN clear after PHI falls |
 |---|---|---|
-| tt | 0.23 us | 2.2 ns |
-| slow_cold | 0.29 us | 2.9 ns |
-| fast_hot | 0.19 us | 1.9 ns |
+| tt | 0.20 us | 2.2 ns |
+| slow_cold | 0.24 us | 2.9 ns |
+| fast_hot | 0.16 us | 1.9 ns |
 
-The oscillator starts with an on-time as soon as RUN rises, so RUND puts the sample about 0.3 us into the first pulse, after the mode comparator's 0.2 us. The short gap between RUN and the first PHI edge, which the first cut wrote by mistake, is covered by RUND too.
+The oscillator starts with an on-time as soon as RUN rises, so RUND puts the sample about 0.2 us into the first pulse. The mode comparator decides within 0.15 us of RUN at slow_cold (0.12 us at fast_hot), and its trip read 0.2 us after RUN stays inside the trip rows. We first set RUND to 0.30 us at tt, as the control rules of the architecture have it, but the first pulse after a step from 2.10 V to 2.60 V in then peaked at 96.6 mA at tt, and at 0.29 us of RUND it peaked at 96.1 mA at slow_cold, against the 100 mA row. The current goes on rising in buck after the sample, at about 0.06 A/us, so each 0.1 us of stale buck-boost costs some 19 mA. The short gap between RUN and the first PHI edge, which the first cut wrote by mistake, is covered by RUND too.
 
 ## Burst ends
 
