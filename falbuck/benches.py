@@ -527,10 +527,10 @@ def mode_step_bench(environment, low=2.10, high=2.60, precharge_v=1.56, step_us=
         sim.step_cap(["xdut.en", "xdut.run"], step_ns),
         ".control",
         f"save {' '.join(vectors)}",
-        f"stop when v(xdut.en) > {half}",
+        f"stop when v(xdut.phi) > {half}",
         # 50 ns at most while the output coasts: at 1 us steps the mode latch came out flipped,
         # with its inputs steady, once the step shrank for the burst
-        "tran 1u 3m 0 50n",
+        "tran 1u 1.5m 0 50n",
         f"let finish = time[length(time) - 1] + {1.5 * CYCLE_US}u",
         "delete all",
         "stop when time > $&finish",
@@ -542,10 +542,12 @@ def mode_step_bench(environment, low=2.10, high=2.60, precharge_v=1.56, step_us=
     table = sim.read_table(environment.folder / "step.dat", ["time", *vectors])
     check_latches(table, environment.vdd)
     time, vin = table["time"], table["v(vin)"]
-    found = waveform.bursts(time, table["v(xdut.en)"], environment.vdd, open_end=True)
-    if len(found) != 1:
-        raise MeasurementError(f"{len(found)} bursts, not one")
-    start = found[0][0]
+    if table["v(xdut.run)"][0] > half:
+        raise MeasurementError("RUN was high at t = 0, so the output did not start above its upper trip")
+    starts = waveform.crossings(time, table["v(xdut.run)"], half, "rise")
+    if len(starts) != 1:
+        raise MeasurementError(f"RUN rose {len(starts)} times, not once")
+    start = starts[0]
     if abs(vin[0] - low) > 0.05 or abs(waveform.at(time, vin, start)[0] - high) > 0.05 or start < (step_us + edge_us) * 1e-6:
         raise MeasurementError("VIN did not step from its low to its high level before the burst")
     if waveform.at(time, table["v(xdut.mode)"], start)[0] > half:
@@ -581,7 +583,7 @@ def powerup_peak_bench(environment, vin=2.5, precharge_v=1.44, window_us=4, step
         f"stop when v(xdut.bias_ok) > {half}",
         # 50 ns at most until the burst: at 1 us steps the mode latch came out flipped, with its
         # inputs steady, once the step shrank
-        "tran 1u 5m 0 50n uic",
+        "tran 1u 2m 0 50n uic",
         "delete all",
         f"stop when v(xdut.phi) > {half}",
         "resume",
