@@ -24,3 +24,15 @@ The oscillator starts with an on-time as soon as RUN rises, so RUND puts the sam
 The first cut enabled the latch with STARTED and PHI low, so at the end of a burst the window opened on the same PHI fall that clears RUN. The mode comparator pulls BUCK low as RUN falls, and the latch kept its mode only because STARTED fell about 0.5 ns before BUCKB rose.
 
 Now the off-time window waits for PHID, which falls some 30 ns to 64 ns after PHI, while RUND is low within 2 ns to 3.5 ns. The first-on-time window closes on PHIS, one inverter after PHI, and BUCKB reaches the latch some six gates later. `logic_block_sequence` covers both ends: a burst whose last off-time would read a changed BUCK, and a one-pulse burst whose BUCK falls 4 ns after PHI, as the comparator's output does.
+
+## First pulses
+
+`mode_step` starts a burst at 2.60 V in with the latch in buck-boost, as a burst at 2.10 V in leaves it, and `powerup_peak` powers the macro up at 2.5 V in with the output below its lower trip. Both run at a 2 ns step while EN or RUN is high.
+
+| Corner | After the step: buck-boost time | After the step: peak | After power-up: peak |
+|---|---|---|---|
+| tt | 0.195 us | 80.6 mA | 55.3 mA |
+| slow_cold | 0.242 us | 89.4 mA | 56.3 mA |
+| fast_hot | 0.156 us | 73.7 mA | 57.5 mA |
+
+After power-up the boost gate stays low through the whole first pulse at every corner, because the latch starts in buck and the comparator confirms it.

@@ -29,4 +29,4 @@ Then slow_cold at 2.5 V in showed NW 0.41 V below VINP at the end of the on-time
 
 ## Costs
 
-The well swings between VINP and VSTOR once a pulse. With about 4 pF on NW this is some 30 pJ from VSTOR at 0.5 V in and nearly nothing at 2.5 V in. MWS overlaps the tie only for one GTW edge.
+The well swings between VINP and VSTOR once a pulse. We estimate about 4 pF on NW (the junctions of MTP and the well diode), which makes some 30 pJ a pulse from VSTOR at 0.5 V in and nearly nothing at 2.5 V in. This was not simulated apart from the gate energy. MWS overlaps the tie only for one GTW edge.
