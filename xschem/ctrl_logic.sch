@@ -74,7 +74,7 @@ C {lab_pin.sym} 410 -130 0 0 {name=l50 lab=RUN}
 C {lab_pin.sym} 490 -150 0 1 {name=l51 lab=RUNB}
 C {lab_pin.sym} 450 -190 0 0 {name=l52 lab=VSTOR}
 C {lab_pin.sym} 450 -110 0 0 {name=l53 lab=VSS}
-T {PHID: PHI with its fall delayed by about 50 ns} -100 0 0 0 0.2 0.2 {}
+T {PHID: PHI with its fall delayed by about 40 ns} -100 0 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 0 80 0 0 {name=MDP L=1 W=0.42 nf=1 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -205,7 +205,7 @@ C {lab_pin.sym} 1140 -580 0 1 {name=l127 lab=STARTEDB}
 C {lab_pin.sym} 1100 -620 0 0 {name=l128 lab=VSTOR}
 C {lab_pin.sym} 1100 -540 0 0 {name=l129 lab=VSS}
 T {mode latch: written from RUND on in the first on-time of a burst,} 700 -460 0 0 0.2 0.2 {}
-T {and in every off-time once PHID has fallen; RUN clears RUND well before PHID falls} 700 -440 0 0 0.2 0.2 {}
+T {and in every off-time once PHID has fallen. RUN clears RUND well before PHID falls} 700 -440 0 0 0.2 0.2 {}
 C {logic/logic_nand2.sym} 800 -380 0 0 {name=XW1}
 C {lab_pin.sym} 760 -390 0 0 {name=l130 lab=PHIS}
 C {lab_pin.sym} 760 -370 0 0 {name=l131 lab=STARTEDB}
