@@ -39,6 +39,12 @@ class FirstPulsePeakTest(unittest.TestCase):
         double = pulses.first_pulse_peak(time, 2 * current, phi, VDD, 2e-6)
         self.assertAlmostEqual(double / single, 2.0, places=6)
 
+    def test_peak_after_the_phi_fall_is_kept(self):
+        time, current, phi = train([0.05, 0.09, 0.06])
+        # the switches turn off some ns after PHI falls, so the current peaks late
+        late = numpy.interp(time - 20e-9, time, current)
+        self.assertAlmostEqual(pulses.first_pulse_peak(time, late, phi, VDD, 2e-6), 0.09, delta=0.001)
+
     def test_later_larger_pulse_is_not_taken(self):
         time, current, phi = train([0.05, 0.04, 0.12])
         self.assertAlmostEqual(pulses.first_pulse_peak(time, current, phi, VDD, 2e-6), 0.04, delta=0.001)
