@@ -37,10 +37,10 @@ QUIET_STEP_NS = 100
 # latch at a true limit trip inside one step of about 1 ns, with ILIM and LSETB steady at both ends.
 LATCHES = {
     "RUN": ("xdut.run", ["xdut.xlogic.preb", "xdut.xlogic.f2"], ["xdut.bias_ok", "xdut.xlogic.f3"]),
-    "STARTED": ("xdut.xlogic.started", ["xdut.xlogic.phib"], ["xdut.run"]),
-    "mode": ("xdut.mode", ["xdut.xlogic.msetb"], ["xdut.xlogic.mresetb", "xdut.bias_ok"]),
+    "STARTED": ("xdut.xlogic.started", ["xdut.xlogic.ssetb"], ["xdut.run"]),
+    "mode": ("xdut.mode", ["xdut.xlogic.msetb", "xdut.bias_ok"], ["xdut.xlogic.mresetb"]),
     "limit": ("xdut.xlogic.lim", ["xdut.xlogic.lsetb", "~xdut.ilim", "xdut.xilim.tbb:half", "xdut.xilim.tbk:half"],
-              ["xdut.phi", "xdut.bias_ok"]),
+              ["xdut.xlogic.phid", "xdut.bias_ok"]),
 }
 
 DUT = f"""
@@ -70,7 +70,8 @@ CORE_GUESS = """
 
 POWER_STAGE = """
 xsrc vinsrc vin ext_source
-xl lx1 lx2 ext_inductor
+vsense lx1 lxs 0
+xl lxs lx2 ext_inductor
 xd1 0 lx1 ext_schottky
 xd2 lx2 vout ext_schottky
 """
@@ -570,6 +571,115 @@ def regulation_bench(environment, vin, window_ms=2.0, step_ns=STEP_NS):
     print(f"vout_max_v = {vout[after].max():.6f}")
 
 
+
+def mode_step_bench(environment, low=2.10, high=2.60, precharge_v=1.56, step_us=100, edge_us=2, step_ns=2):
+    """The first pulse of a burst after VIN has stepped from 2.10 V to 2.60 V since the last burst.
+
+    The mode latch starts in buck-boost (by .ic through the operating point), as a burst at 2.10 V in
+    leaves it, and the output starts above its upper trip. VIN steps while the output coasts down.
+    """
+    from . import pulses
+
+    code = production_trim(environment)
+    half = environment.vdd / 2
+    vectors = ["v(vout)", "v(xdut.en)", "v(xdut.phi)", "v(xdut.gb)", "v(xdut.mode)", "v(vin)", "i(vsense)", *latch_vectors()]
+    body = "\n".join([
+        DUT, OP_GUESS, POWER_STAGE, trim_sources(code, environment.vdd),
+        f"vstor vstor 0 {environment.vdd}",
+        f"vinsrc vinsrc 0 pwl(0 {low} {step_us}u {low} {step_us + edge_us}u {high})",
+        precharged_output(precharge_v),
+        f"iload vout 0 {LOAD_A}",
+        f".ic v(xdut.mode)=0 v(xdut.xlogic.modeb)={environment.vdd}",
+        sim.step_cap(["xdut.en", "xdut.run"], step_ns),
+        ".control",
+        f"save {' '.join(vectors)}",
+        f"stop when v(xdut.phi) > {half}",
+        # 50 ns at most while the output coasts: at 1 us steps the mode latch came out flipped,
+        # with its inputs steady, once the step shrank for the burst
+        "tran 1u 1.5m 0 50n",
+        f"let finish = time[length(time) - 1] + {1.5 * CYCLE_US}u",
+        "delete all",
+        "stop when time > $&finish",
+        "resume",
+        *record("step.dat", vectors),
+        ".endc",
+    ])
+    sim.require_operating_point(sim.run(environment, "step", sim.deck(environment, "step", body)), "step")
+    table = sim.read_table(environment.folder / "step.dat", ["time", *vectors])
+    check_latches(table, environment.vdd)
+    time, vin = table["time"], table["v(vin)"]
+    if table["v(xdut.run)"][0] > half:
+        raise MeasurementError("RUN was high at t = 0, so the output did not start above its upper trip")
+    starts = waveform.crossings(time, table["v(xdut.run)"], half, "rise")
+    if len(starts) != 1:
+        raise MeasurementError(f"RUN rose {len(starts)} times, not once")
+    start = starts[0]
+    if abs(vin[0] - low) > 0.05 or abs(waveform.at(time, vin, start)[0] - high) > 0.05 or start < (step_us + edge_us) * 1e-6:
+        raise MeasurementError("VIN did not step from its low to its high level before the burst")
+    if waveform.at(time, table["v(xdut.mode)"], start)[0] > half:
+        raise MeasurementError("the mode latch was not in buck-boost when the burst started, so the stale-mode case was not run")
+
+    rise, fall = pulses.on_time_after(time, table["v(xdut.phi)"], environment.vdd, start - 0.1e-6)
+    stale = pulses.gate_high_time(time, table["v(xdut.gb)"], environment.vdd, rise, fall)
+    peak = pulses.first_pulse_peak(time, table["i(vsense)"], table["v(xdut.phi)"], environment.vdd, start - 0.1e-6)
+    print(f"stale_mode_us = {stale * 1e6:.6g}")
+    print(f"first_on_us = {(fall - rise) * 1e6:.6g}")
+    print(f"peak_ma = {peak * 1e3:.6g}")
+
+
+def powerup_peak_bench(environment, vin=2.5, precharge_v=1.44, window_us=4, step_ns=2):
+    """VSTOR ramps up with the output charged below its lower trip, so a burst starts once BIAS_OK
+    rises: the peak current of its first pulse. The macro starts at the default code 1000.
+    """
+    from . import pulses
+
+    half = environment.vdd / 2
+    vectors = ["v(vout)", "v(xdut.bias_ok)", "v(xdut.en)", "v(xdut.phi)", "v(xdut.gb)", "i(vsense)", *latch_vectors()]
+    body = "\n".join([
+        DUT, POWER_STAGE, trim_ties(trim.MEASURED_CODE),
+        f"vstorsrc vstorsrc 0 pwl(0 0 100u {environment.vdd})",
+        "rstor vstorsrc vstor 1",
+        f"vinsrc vinsrc 0 {vin}",
+        "xc vout 0 ext_cout",
+        f"iload vout 0 {LOAD_A}",
+        f".ic v(vout)={precharge_v} v(xc.m)={precharge_v}",
+        sim.step_cap(["xdut.en", "xdut.run"], step_ns),
+        ".control",
+        f"save {' '.join(vectors)}",
+        f"stop when v(xdut.bias_ok) > {half}",
+        # 50 ns at most until the burst: at 1 us steps the mode latch came out flipped, with its
+        # inputs steady, once the step shrank
+        "tran 1u 2m 0 50n uic",
+        "delete all",
+        f"stop when v(xdut.phi) > {half}",
+        "resume",
+        f"let finish = time[length(time) - 1] + {window_us}u",
+        "delete all",
+        "stop when time > $&finish",
+        "resume",
+        *record("powerup.dat", vectors),
+        ".endc",
+    ])
+    sim.run(environment, "powerup", sim.deck(environment, "powerup", body))
+    table = sim.read_table(environment.folder / "powerup.dat", ["time", *vectors])
+    time = table["time"]
+    ready = waveform.crossings(time, table["v(xdut.bias_ok)"], half, "rise")
+    if not len(ready):
+        raise MeasurementError("BIAS_OK never rose")
+    released = time >= ready[0]
+    check_latches({key: value[released] for key, value in table.items()}, environment.vdd)
+    if numpy.any(waveform.crossings(time, table["v(xdut.phi)"], half, "rise") < ready[0]):
+        raise MeasurementError("the oscillator pulsed before BIAS_OK")
+    if waveform.at(time, table["v(vout)"], ready[0])[0] > 1.5:
+        raise MeasurementError("the output was above its lower trip when BIAS_OK rose")
+    rise, fall = pulses.on_time_after(time, table["v(xdut.phi)"], environment.vdd, ready[0])
+    boost = pulses.gate_high_time(time, table["v(xdut.gb)"], environment.vdd, rise, fall)
+    peak = pulses.first_pulse_peak(time, table["i(vsense)"], table["v(xdut.phi)"], environment.vdd, ready[0])
+    print(f"bias_ok_us = {ready[0] * 1e6:.6g}")
+    print(f"boost_on_us = {boost * 1e6:.6g}")
+    print(f"first_on_us = {(fall - rise) * 1e6:.6g}")
+    print(f"peak_ma = {peak * 1e3:.6g}")
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="falbuck command benches, run by signoff")
     commands = parser.add_subparsers(dest="bench", required=True)
@@ -587,6 +697,8 @@ def main(argv=None):
     regulation = commands.add_parser("regulation", help="review run: 2 ms of regulation under 1 mA after EN first rises")
     regulation.add_argument("--vin", type=float, required=True)
     commands.add_parser("mode_sweep", help="production trim, then VIN steps 2.10, 2.60, 2.10 V with one burst at each")
+    commands.add_parser("mode_step", help="production trim, then the first pulse after VIN steps from 2.10 to 2.60 V between bursts")
+    commands.add_parser("powerup_peak", help="the first pulse after power-up at 2.5 V in")
     parser.add_argument("--step-ns", type=float, default=STEP_NS, help="longest time step while EN or RUN is high")
     args = parser.parse_args(argv)
     try:
@@ -604,6 +716,10 @@ def main(argv=None):
             regulation_bench(environment, args.vin, step_ns=args.step_ns)
         elif args.bench == "mode_sweep":
             mode_sweep_bench(environment, step_ns=args.step_ns)
+        elif args.bench == "mode_step":
+            mode_step_bench(environment)
+        elif args.bench == "powerup_peak":
+            powerup_peak_bench(environment)
         else:
             valley_bench(environment, args.vin, args.buck, step_ns=args.step_ns)
     except (SimulationError, MeasurementError, trim.TrimError, trim.TrimRejected) as error:
