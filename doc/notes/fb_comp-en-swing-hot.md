@@ -6,8 +6,22 @@ At fast_hot (3.3 V, 70 C) `valley_bb` and `valley_buck` give no valley: EN never
 
 ## Cause
 
-Not established yet. What the runs show: RUN is set by the level of EN (its asynchronous set), so the first pulse starts when the slowly rising EN crosses the NAND's threshold, below half of VSTOR. That pulse lifts FB by a few millivolts, and the comparator, with a delay of about 26 us on a slow ramp (`hyst`), turns EN back before it has reached the rail. RUN then clears at the end of the on-time, so the loop runs single pulses with EN in mid-rail. The output stage of `fb_comp` pulls OUT2 down with a 5 nA sink, and leakage against that sink at 70 C is the first suspect for the slow, incomplete swing.
+The hysteresis switches of the old comparator closed together in the middle of an EN edge. ENB fell while EN was only about 1.5 V, so MS2 turned on while MS1 was still on, and the two in series tied OUT1 to the mirror diode. The second stage then turned back on and EN fell again, which is negative feedback in the middle of the transition. The output edge also kicked OUT1 (0.39 V) and FB (2.7 mV) through the gate of MS1. RUN is set by the level of EN, so the first pulse started while EN was in mid-rail, lifted FB by a few millivolts and turned EN back. `hyst` passed at fast_hot only because its 2 us step jumped over the window. With a 20 ns step EN never tripped in 2.6 ms. Making the ENB inverter slower so that ENB fell after MS1 was off let both valley rows pass at fast_hot, which confirmed the cause, but that fix depends on sizing that tracks threshold and supply.
 
 ## Fix
 
-Not fixed. The regulation itself holds (VOUT inside 1.44 V to 1.56 V in every run above), but a mid-rail EN is not a logic level, and the gates it drives then conduct through. The likely remedy is positive feedback on the comparator's output so that EN always completes its swing once it starts. The four valley and output-charge rows are listed in `signoff/pending` until then, and the valley benches now stop on the first pulse as well as on EN, so such a run ends after 49 us instead of running 3 ms of pulses.
+The comparator was redesigned so that nothing it does after an edge can work against that edge:
+
+- The hysteresis is one current (0.8 ICOMP) that a single switch in its source adds to the diode side while EN is high. There is no second switch that could conduct at the same time, and no switch touches OUT1.
+- OUT2 drives a Schmitt trigger whose own feedback finishes the edge of its output X, and two inverters buffer X onto EN. EN switches in about 1 ns, at every corner.
+- OUT1 sees the output edge only through the hysteresis switch. It moves by about 30 mV against the edge within a nanosecond after EN has reached the rail, and by 350 mV to 450 mV the right way over the next microsecond.
+
+`fbcomp_block_edge` loads EN with `ctrl_logic`, keeps the step at 2 ns or less wherever EN or OUT2 moves, and counts aborted EN edges on slow FB ramps. The nominal runs at tt, slow_cold and fast_hot give:
+
+| Corner | Aborted edges | EN rise | EN fall | Delay on 0.08 mV/us | Lower trip | Upper trip |
+|---|---|---|---|---|---|---|
+| tt | 0 | 0.87 ns | 0.57 ns | 23.3 us | -0.53 mV | +29.5 mV |
+| slow_cold | 0 | 1.05 ns | 0.66 ns | 22.1 us | -0.50 mV | +25.3 mV |
+| fast_hot | 0 | 0.80 ns | 0.55 ns | 24.7 us | -0.54 mV | +35.0 mV |
+
+`hyst` gives 30.2 mV at tt and 35.6 mV at fast_hot. The valley rows at fast_hot are listed in `signoff/pending` until their runs are recorded with the new comparator.
