@@ -5,7 +5,8 @@ vsupply supply 0 {vdd}
 rsupply supply vstor 1
 
 xbias vstor 0 iptat icomp bias_ok bias_gen
-xref vstor 0 iptat trim3 trim2 trim1 trim0 vref vref
+xref vstor 0 iptat trim3 trim2 trim1 trim0 0 vref vref_test vref
+cpad vref_test 0 1p
 
 * Trim code 1000
 rtrim3 vstor trim3 10k
@@ -23,6 +24,7 @@ xbuf_in 0 vref 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=2 W=10 nf=1 ad=2.9 as=2.9 pd=2
 .ic v(xbias.pg)={vdd} v(xbias.ng)=0 v(xbias.x)=0 v(xbias.nr)=0 v(iptat)=0 v(vref)=0
 
 .control
+set num_threads=1
 save vref bias_ok vstor xbias.ng xbias.x
 tran 20u 200m
 let final = vref[length(vref)-1]

@@ -4,7 +4,8 @@ vref block: output filter time constant from a small step of IPTAT
 vsupply supply 0 {vdd}
 rsupply supply vstor 1
 iptat_src 0 iptat pwl(0 20n 50u 20n 50.01u 20.2n)
-xref vstor 0 iptat trim3 trim2 trim1 trim0 vref vref
+xref vstor 0 iptat trim3 trim2 trim1 trim0 0 vref vref_test vref
+cpad vref_test 0 1p
 rtrim3 vstor trim3 10k
 rtrim2 trim2 0 10k
 rtrim1 trim1 0 10k
@@ -13,6 +14,7 @@ xcomp_in 0 vref 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=2 W=10 nf=1 ad=2.9 as=2.9 pd=
 xbuf_in 0 vref 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=2 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
 
 .control
+set num_threads=1
 save vref
 tran 1u 3m
 meas tran v_before find v(vref) at=50u

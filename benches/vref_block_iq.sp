@@ -10,7 +10,8 @@ rref_supply ref_supply vstor_ref 1
 xbias vstor_bias 0 iptat_out icomp_out bias_ok bias_gen
 viptat iptat_out iptat 0
 vicomp icomp_out icomp 0
-xref vstor_ref 0 iptat trim3 trim2 trim1 trim0 vref vref
+xref vstor_ref 0 iptat trim3 trim2 trim1 trim0 0 vref vref_test vref
+cpad vref_test 0 1p
 
 * Trim code 1000 at VSTOR level through 10 kohm
 rtrim3 vstor_ref trim3 10k
@@ -25,6 +26,7 @@ xcomp_in 0 vref 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=2 W=10 nf=1 ad=2.9 as=2.9 pd=
 xbuf_in 0 vref 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=2 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
 
 .control
+set num_threads=1
 save vref bias_ok vbias_supply#branch vref_supply#branch viptat#branch vicomp#branch
 
 * Mean currents from a transient over its last half, after proof that it runs

@@ -5,7 +5,8 @@ vsupply supply 0 {vdd}
 rsupply supply vstor 1
 
 xbias vstor 0 iptat icomp bias_ok bias_gen
-xref vstor 0 iptat trim3 trim2 trim1 trim0 vref vref
+xref vstor 0 iptat trim3 trim2 trim1 trim0 0 vref vref_test vref
+cpad vref_test 0 1p
 
 * Trim code 1000 at VSTOR level through 10 kohm
 rtrim3 vstor trim3 10k
@@ -20,6 +21,7 @@ xcomp_in 0 vref 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=2 W=10 nf=1 ad=2.9 as=2.9 pd=
 xbuf_in 0 vref 0 0 sky130_fd_pr__nfet_g5v0d10v5 L=2 W=10 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 mult=1 m=1
 
 .control
+set num_threads=1
 save vref bias_ok vstor
 
 * The transient confirms that the operating point is the running one

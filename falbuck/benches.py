@@ -38,14 +38,16 @@ LATCHES = {
 DUT = f"""
 .include "{ROOT}/spice/external_parts.spice"
 .include "{ROOT}/spice/falbuck.spice"
-xdut vin lx1 lx2 vout vstor 0 trim3 trim2 trim1 trim0 falbuck
+xdut vin lx1 lx2 vout vstor 0 trim3 trim2 trim1 trim0 0 vref_test falbuck
+cpad vref_test 0 1p
 """
 
 # The regulation core alone, loaded as in the macro: EN and BIAS_OK drive the control logic,
 # and VREF reaches the oscillator's buffer through about 30 fF of wire and gate
 CORE = f"""
 .include "{ROOT}/spice/reg_core.spice"
-xdut vstor 0 vout trim3 trim2 trim1 trim0 vref en bias_ok reg_core
+xdut vstor 0 vout trim3 trim2 trim1 trim0 vref en bias_ok 0 vref_test reg_core
+cpad vref_test 0 1p
 xlogic vstor 0 en bias_ok 0 0 0 run mode on onbb ctrl_logic
 cvref vref 0 30f
 """

@@ -2,8 +2,8 @@
 
 .include reg_core.spice
 
-.subckt falbuck VIN LX1 LX2 VOUT VSTOR VSS TRIM3 TRIM2 TRIM1 TRIM0
-xcore VSTOR VSS VOUT TRIM3 TRIM2 TRIM1 TRIM0 VREF EN BIAS_OK reg_core
+.subckt falbuck VIN LX1 LX2 VOUT VSTOR VSS TRIM3 TRIM2 TRIM1 TRIM0 TEST_EN VREF_TEST
+xcore VSTOR VSS VOUT TRIM3 TRIM2 TRIM1 TRIM0 VREF EN BIAS_OK TEST_EN VREF_TEST reg_core
 xosc VSTOR VSS RUN VREF PHI VREFB IBM IBI osc
 xmode VSTOR VSS RUN VIN VREFB IBM BUCK mode_comp
 xilim VSTOR VSS RUN ON MODE VREFB IBI LX1 LX2 SNSN SNSP ILIM ilim

@@ -12,7 +12,9 @@ C {ipin.sym} -900 -250 0 0 {name=p4 lab=TRIM3}
 C {ipin.sym} -900 -220 0 0 {name=p5 lab=TRIM2}
 C {ipin.sym} -900 -190 0 0 {name=p6 lab=TRIM1}
 C {ipin.sym} -900 -160 0 0 {name=p7 lab=TRIM0}
-C {opin.sym} -900 -130 0 0 {name=p8 lab=VREF}
+C {ipin.sym} -900 -130 0 0 {name=p9 lab=TEST_EN}
+C {opin.sym} -900 -100 0 0 {name=p8 lab=VREF}
+C {opin.sym} -900 -70 0 0 {name=p10 lab=VREF_TEST}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -300 -400 0 0 {name=CR W=34 L=34 MF=1 model=cap_mim_m3_1 spiceprefix=X}
 C {lab_pin.sym} -300 -430 0 1 {name=l1 lab=IPTAT}
 C {lab_pin.sym} -300 -370 0 1 {name=l2 lab=VSS}
@@ -347,3 +349,63 @@ C {lab_pin.sym} 2400 1430 0 1 {name=l215 lab=VSS}
 C {lab_pin.sym} 2380 1400 0 0 {name=l216 lab=VSS}
 T {R3: 31 x 2000 um takes VBE/R3 from the PNP, which lowers the
 zero-TC voltage to 1.200 V. R3 takes 9 nA, the PNP runs at 12 nA} 300 1660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 2800 400 0 0 {name=MTIP L=1 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2820 370 0 1 {name=ltMTIPd lab=VSTOR}
+C {lab_pin.sym} 2780 400 0 0 {name=ltMTIPg lab=TEST_EN}
+C {lab_pin.sym} 2820 430 0 1 {name=ltMTIPs lab=TEST_ENB}
+C {lab_pin.sym} 2820 400 0 1 {name=ltMTIPb lab=VSTOR}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 2800 600 0 0 {name=MTIN L=1 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 2820 570 0 1 {name=ltMTINd lab=TEST_ENB}
+C {lab_pin.sym} 2780 600 0 0 {name=ltMTINg lab=TEST_EN}
+C {lab_pin.sym} 2820 630 0 1 {name=ltMTINs lab=VSS}
+C {lab_pin.sym} 2820 600 0 1 {name=ltMTINb lab=VSS}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3100 400 0 0 {name=MTN1 L=4 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 3120 370 0 1 {name=ltMTN1d lab=VREF}
+C {lab_pin.sym} 3080 400 0 0 {name=ltMTN1g lab=TEST_EN}
+C {lab_pin.sym} 3120 430 0 1 {name=ltMTN1s lab=TM}
+C {lab_pin.sym} 3120 400 0 1 {name=ltMTN1b lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3100 600 0 0 {name=MTP1 L=4 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 3120 570 0 1 {name=ltMTP1d lab=VREF}
+C {lab_pin.sym} 3080 600 0 0 {name=ltMTP1g lab=TEST_ENB}
+C {lab_pin.sym} 3120 630 0 1 {name=ltMTP1s lab=TM}
+C {lab_pin.sym} 3120 600 0 1 {name=ltMTP1b lab=VSTOR}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3400 400 0 0 {name=MTN2 L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 3420 370 0 1 {name=ltMTN2d lab=TM}
+C {lab_pin.sym} 3380 400 0 0 {name=ltMTN2g lab=TEST_EN}
+C {lab_pin.sym} 3420 430 0 1 {name=ltMTN2s lab=VREF_TEST}
+C {lab_pin.sym} 3420 400 0 1 {name=ltMTN2b lab=VSS}
+C {sky130_fd_pr/pfet_g5v0d10v5.sym} 3400 600 0 0 {name=MTP2 L=0.5 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 3420 570 0 1 {name=ltMTP2d lab=TM}
+C {lab_pin.sym} 3380 600 0 0 {name=ltMTP2g lab=TEST_ENB}
+C {lab_pin.sym} 3420 630 0 1 {name=ltMTP2s lab=VREF_TEST}
+C {lab_pin.sym} 3420 600 0 1 {name=ltMTP2b lab=VSTOR}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} 3700 400 0 0 {name=MTS L=4 W=0.42 nf=1 mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_g5v0d10v5 spiceprefix=X}
+C {lab_pin.sym} 3720 370 0 1 {name=ltMTSd lab=TM}
+C {lab_pin.sym} 3680 400 0 0 {name=ltMTSg lab=TEST_ENB}
+C {lab_pin.sym} 3720 430 0 1 {name=ltMTSs lab=VSS}
+C {lab_pin.sym} 3720 400 0 1 {name=ltMTSb lab=VSS}
+T {VREF_TEST: two switches in series with TM held at VSS between them while
+TEST_EN is low, so only MTN1 and its junctions touch VREF, whatever the pad does.
+MTN1, MTP1 and MTS are long to cut their off current at fast_hot.
+Read with a meter of at least 100 Gohm in parallel with up to 10 pF} 2780 200 0 0 0.2 0.2 {}
