@@ -7,7 +7,9 @@ NETLISTS := $(addprefix build/xschem/,$(addsuffix .spice,$(CELLS)))
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all netlists test unit signoff clean
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+.PHONY: all netlists layout test unit signoff clean
 all: netlists
 	signoff sim signoff/falbuck.toml valley_bb --corner tt
 
@@ -19,10 +21,18 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/logic/*)
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' -o $(@D) -N $*.spice $< > build/xschem/$*.log 2>&1 || { cat build/xschem/$*.log; exit 1; }
 	python3 -m falbuck.netcheck $@
 
+# Magic reports a Tcl error and carries on, so the log is searched and the last cell must exist
+layout: build/layout/reg_core.gds
+
+build/layout/reg_core.gds: layout/reg_core.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/reg_core.tcl < /dev/null > build/layout.log 2>&1
+	@if grep -q "^Error\|Error parsing" build/layout.log || [ ! -s $@ ]; then tail -20 build/layout.log; exit 1; fi
+
 unit:
 	python3 -m unittest discover -s tests -t . -v
 
-signoff: netlists
+signoff: netlists layout
 	@set -e; for config in $(CONFIGS); do signoff run $$config; done
 
 test: unit signoff

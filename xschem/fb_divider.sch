@@ -67,11 +67,3 @@ mult=1}
 C {lab_pin.sym} 1000 -130 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 1000 -70 0 1 {name=l20 lab=VSS}
 C {lab_pin.sym} 980 -100 0 0 {name=l21 lab=VSS}
-C {capa.sym} 300 150 0 0 {name=Cw1
-m=1
-value=20f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 300 120 0 1 {name=l22 lab=FB}
-C {lab_pin.sym} 300 180 0 1 {name=l23 lab=VSS}
-T {FB route to the comparator, about 200 um} 340 160 0 0 0.2 0.2 {}

@@ -1,0 +1,481 @@
+# reg_core layout: bias_gen, vref, fb_divider and fb_comp from the kit's device generators
+#
+# Every cell is one or two rows of devices around a wiring channel. Each net owns one
+# horizontal metal3 track in the channel, and each device terminal rises (or falls) to its
+# net's track on a straight metal2 strap, so no two straps share a column and no two tracks
+# share a row. Caps reach the channel on metal4.
+
+set instances 0
+set top 0
+set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
+file mkdir $out
+file delete {*}[glob -nocomplain $out/*.mag $out/*.gds]
+drc off
+units internal
+
+# Drawing primitives
+
+proc rect {layer x1 y1 x2 y2} {
+    box [format %.3fum $x1] [format %.3fum $y1] [format %.3fum $x2] [format %.3fum $y2]
+    paint $layer
+}
+
+proc via1 {x y} {
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect m2c [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via2 {x y} {
+    rect metal2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
+    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect m3c [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+proc via3 {x y} {
+    rect metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+proc licon1 {x y} {
+    rect locali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    via1 $x $y
+}
+
+proc generate {device x y settings} {
+    box [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
+    set parameters [sky130::${device}_defaults]
+    foreach {key value} $settings {dict set parameters $key $value}
+    magic::gencell sky130::$device [format D%d [incr ::instances]] {*}$parameters
+}
+
+# Pins: a net, a point and the layer it sits on (m1, li or m4). Straps run up or down to the channel.
+
+proc pin {net x y layer} {
+    lappend ::pins [list $net $x $y $layer]
+}
+
+# MOS, lower-left of its guard ring's centre line at (x, y). L runs along x, w is the total width.
+# nets: drain gate source body. Columns alternate source and drain from the left.
+# side: top or bottom, the gate strip and ring side that faces the channel.
+proc mos {kind x y w l nf nets side} {
+    lassign $nets drain gate source body
+    set w [expr {$w / double($nf)}]
+    generate sky130_fd_pr__${kind}_g5v0d10v5 $x $y [list w $w l $l nf $nf]
+    set pitch [expr {$l + 0.29}]
+    set half_x [expr {($nf * $pitch + 0.29) / 2.0 + 0.525}]
+    set half_y [expr {$w / 2.0 + ($kind eq "pfet" ? 1.01 : 0.965)}]
+    set gate_y [expr {$w / 2.0 + ($kind eq "pfet" ? 0.32 : 0.275)}]
+    set cx [expr {$x + $half_x}]
+    set cy [expr {$y + $half_y}]
+    set sign [expr {$side eq "top" ? 1 : -1}]
+    for {set k 0} {$k <= $nf} {incr k} {
+        set column [expr {$cx + ($k - $nf / 2.0) * $pitch}]
+        pin [expr {$k % 2 ? $drain : $source}] $column $cy m1
+    }
+    for {set k 0} {$k < $nf} {incr k} {
+        pin $gate [expr {$cx + ($k + 0.5 - $nf / 2.0) * $pitch}] [expr {$cy + $sign * $gate_y}] m1
+    }
+    pin $body [expr {$cx + $half_x - 0.3}] [expr {$cy + $sign * $half_y}] li
+    reach [expr {$cy + $half_y + 0.5}]
+    return [expr {2 * $half_x}]
+}
+
+# A run of equal res_high_po_0p35 units joined in series, poly lower-left of the first at (x, y).
+# Returns the x after the run. Both ends are pinned.
+proc resistor {x y count length nets {pitch 1.0}} {
+    lassign $nets first last
+    for {set k 0} {$k < $count} {incr k} {
+        generate sky130_fd_pr__res_high_po_0p35 [expr {$x + $k * $pitch}] $y [list l $length guard 0]
+    }
+    set top [expr {$y + $length + 3.08}]
+    set bottom [expr {$y + 1.08}]
+    reach [expr {$y + $length + 4.2}]
+    for {set k 0} {$k < $count - 1} {incr k} {
+        set x1 [expr {$x + $k * $pitch + 0.05}]
+        set x2 [expr {$x + ($k + 1) * $pitch + 0.3}]
+        set level [expr {$k % 2 ? $bottom : $top}]
+        rect metal1 $x1 [expr {$level - 0.25}] $x2 [expr {$level + 0.25}]
+    }
+    pin $first [expr {$x + 0.175}] $bottom m1
+    set end [expr {$count % 2 ? $top : $bottom}]
+    pin $last [expr {$x + ($count - 1) * $pitch + 0.175}] $end m1
+    return [expr {$x + $count * $pitch}]
+}
+
+# Substrate tap on VSS
+proc tap {x y} {
+    rect psd [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    rect psc [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    rect locali [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    pin VSS $x $y li
+}
+
+# Dummy resistor: two units in series with both ends on VSS
+proc dummy_resistor {x y length {pitch 1.0}} {
+    return [resistor $x $y 2 $length {VSS VSS} $pitch]
+}
+
+# Vertical PNP, cell lower-left at (x, y); base ring strapped to the collector ring (both VSS)
+proc pnp {x y emitter {offset 0}} {
+    generate sky130_fd_pr__pnp_05v5_W3p40L3p40 $x $y {}
+    reach [expr {$y + 6.7}]
+    rect locali [expr {$x + 3.0}] [expr {$y + 5.4}] [expr {$x + 3.7}] [expr {$y + 6.5}]
+    rect locali [expr {$x + 3.0}] [expr {$y + 0.2}] [expr {$x + 3.7}] [expr {$y + 1.3}]
+    pin $emitter [expr {$x + 3.35 + $offset}] [expr {$y + 3.35}] m1
+}
+
+# MIM cap, lower-left at (x, y): top plate (first net) and bottom plate pins on metal4
+proc mim {x y size nets} {
+    lassign $nets top bottom
+    generate sky130_fd_pr__cap_mim_m3_1 $x $y [list w $size l $size]
+    reach [expr {$y + $size + 0.5}]
+    pin $top [expr {$x + $size / 2.0}] [expr {$y + $size / 2.0}] m4
+    pin $bottom [expr {$x + $size + 1.6}] [expr {$y + $size / 2.0}] m4
+}
+
+# Channel: one metal3 track per net from y0 upwards, in the order given. Repeated names are
+# shields of the same net, joined at the left end.
+proc channel {y0 order} {
+    set ::tracks {}
+    set ::track_rows {}
+    set y $y0
+    foreach net $order {
+        if {![dict exists $::tracks $net]} {dict set ::tracks $net $y}
+        dict lappend ::track_rows $net $y
+        set y [expr {$y + 0.8}]
+    }
+    return $y
+}
+
+# Straps from every pin to its net's first track, then the tracks, then the port labels
+proc wire {left right ports {names {}}} {
+    set extent {}
+    foreach item $::pins {
+        lassign $item net x y layer
+        if {![dict exists $::tracks $net]} {error "no track for net $net"}
+        set track [dict get $::tracks $net]
+        switch $layer {
+            m1 {via1 $x $y}
+            li {licon1 $x $y}
+        }
+        if {$layer eq "m4"} {
+            rect metal4 [expr {$x - 0.2}] [expr {min($y, $track)}] [expr {$x + 0.2}] [expr {max($y, $track)}]
+            via3 $x $track
+        } else {
+            rect metal2 [expr {$x - 0.07}] [expr {min($y, $track)}] [expr {$x + 0.07}] [expr {max($y, $track)}]
+        }
+    }
+    # Pins of one net too close for two via2 share a metal2 bar along their track
+    set columns {}
+    foreach item $::pins {
+        lassign $item net x y layer
+        if {$layer ne "m4"} {dict lappend columns $net $x}
+    }
+    dict for {net xs} $columns {
+        set y [dict get $::tracks $net]
+        set last -1e9
+        foreach x [lsort -real $xs] {
+            if {$x - $last < 0.48} {
+                rect metal2 [expr {$last - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
+            } else {
+                via2 $x $y
+            }
+            set last $x
+        }
+    }
+
+    dict for {net rows} $::track_rows {
+        dict lappend ::spine_rows $net [lindex $rows 0]
+        foreach y $rows {
+            rect metal3 $left [expr {$y - 0.2}] $right [expr {$y + 0.2}]
+        }
+        if {[llength $rows] > 1} {
+            set low [tcl::mathfunc::min {*}$rows]
+            set high [tcl::mathfunc::max {*}$rows]
+            foreach y $rows {via2 [expr {$left + 0.3}] $y}
+            rect metal2 [expr {$left + 0.23}] $low [expr {$left + 0.37}] $high
+        }
+    }
+    foreach net $ports {
+        set y [dict get $::tracks $net]
+        box [format %.3fum [expr {$left + 0.8}]] [format %.3fum [expr {$y - 0.2}]] [format %.3fum [expr {$left + 1.2}]] [format %.3fum [expr {$y + 0.2}]]
+        label $net FreeSans 0.3 0 0 0 c metal3
+        port make
+    }
+    foreach net $names {
+        set y [dict get $::tracks $net]
+        box [format %.3fum [expr {$left + 0.8}]] [format %.3fum [expr {$y - 0.2}]] [format %.3fum [expr {$left + 1.2}]] [format %.3fum [expr {$y + 0.2}]]
+        label $net FreeSans 0.3 0 0 0 c metal3
+    }
+    set ::pins {}
+}
+
+proc start {cell} {
+    cellname create $cell
+    load $cell
+    set ::pins {}
+    set ::spine_rows {}
+}
+
+# Channel whose tracks follow the pins of the row below it, after the nets named first
+proc channel_for_pins {y0 first} {
+    set order $first
+    foreach item $::pins {
+        set net [lindex $item 0]
+        if {[lsearch -exact $order $net] < 0} {lappend order $net}
+    }
+    return [channel $y0 $order]
+}
+
+# Metal4 spines, left of the cell, join the tracks of a net that more than one channel holds
+proc spines {x} {
+    dict for {net rows} $::spine_rows {
+        if {[llength $rows] < 2} continue
+        set low [tcl::mathfunc::min {*}$rows]
+        set high [tcl::mathfunc::max {*}$rows]
+        rect metal4 [expr {$x - 0.2}] $low [expr {$x + 0.2}] $high
+        foreach y $rows {via3 $x $y}
+        set x [expr {$x - 0.8}]
+    }
+}
+
+# Highest point drawn in the current row, for the channel above it
+proc reach {y} {
+    set ::top [expr {max($::top, $y)}]
+}
+
+proc row_top {} {
+    set top $::top
+    set ::top 0
+    return $top
+}
+
+proc finish {cell} {
+    select top cell
+    port renumber
+    gds write $::out/$cell.gds
+    foreach name [cellname list allcells] {
+        if {[string match "(*" $name]} continue
+        cellname filepath $name $::out
+    }
+    writeall force
+}
+
+# fb_divider: five 3000 um resistors (one over four), each as six 500 um segments of five
+# 100 um units, interleaved R1..R5 so that process gradients cancel, with dummies at both ends
+
+proc fb_divider {} {
+    start fb_divider
+    set nodes {VOUT FB TAP3 TAP2 TAP1 VSS}
+    set x 0
+    set x [dummy_resistor $x 0 100]
+    for {set segment 0} {$segment < 6} {incr segment} {
+        for {set r 0} {$r < 5} {incr r} {
+            set a [lindex $nodes $r]
+            set b [lindex $nodes [expr {$r + 1}]]
+            set from [expr {$segment == 0 ? $a : "R[expr {$r + 1}]_$segment"}]
+            set to [expr {$segment == 5 ? $b : "R[expr {$r + 1}]_[expr {$segment + 1}]"}]
+            set x [resistor $x 0 5 100 [list $from $to]]
+            set x [expr {$x + 0.5}]
+        }
+    }
+    set x [dummy_resistor $x 0 100]
+    tap [expr {$x + 1}] 50
+
+    set order {VSS VOUT VSS}
+    for {set r 1} {$r <= 5} {incr r} {
+        for {set s 1} {$s <= 5} {incr s} {lappend order R${r}_$s}
+    }
+    lappend order TAP3 TAP2 TAP1 VSS FB VSS
+    channel 108 $order
+    wire -2 [expr {$x + 2}] {VOUT FB VSS}
+    finish fb_divider
+}
+
+# vref: every resistor in 117.5 um units, so the trim steps are 2, 4, 8 and 16 units of the
+# PTAT resistor R2. The three MIMs sit over the resistors. Q1 is the centre of a 3 x 3 PNP array.
+
+proc vref {} {
+    start vref
+    set unit 117.5
+    set x 0
+    set x [dummy_resistor $x 0 $unit]
+    set x [resistor $x 0 250 $unit {IPTAT T3}]
+    set x [resistor $x 0 16 $unit {T3 T2}]
+    set x [resistor $x 0 8 $unit {T2 T1}]
+    set x [resistor $x 0 4 $unit {T1 T0}]
+    set x [resistor $x 0 2 $unit {T0 E}]
+    set x [dummy_resistor $x 0 $unit]
+    set x [resistor [expr {$x + 2}] 0 528 $unit {E VSS}]
+    set x [dummy_resistor $x 0 $unit]
+    set x [resistor [expr {$x + 2}] 0 17 $unit {IPTAT RF_1}]
+    set x [resistor $x 0 17 $unit {RF_1 RF_2}]
+    set x [resistor $x 0 17 $unit {RF_2 VREF}]
+    set x [dummy_resistor $x 0 $unit]
+    tap [expr {$x + 1}] 60
+
+    # Caps over the resistors
+    mim 20 30 24.04 {IPTAT VSS}
+    mim 60 30 24.04 {IPTAT VSS}
+    mim 400 30 22 {E VSS}
+    mim [expr {$x - 40}] 30 18 {VREF VSS}
+
+    # Trim switches and their inverters
+    set x [expr {$x + 6}]
+    foreach {bit upper lower} {3 T3 T2 2 T2 T1 1 T1 T0 0 T0 E} {
+        set x [expr {$x + 3 + [mos nfet $x 10 0.42 0.5 1 [list $upper TN$bit $lower VSS] top]}]
+    }
+    for {set bit 3} {$bit >= 0} {incr bit -1} {
+        set x [expr {$x + 3 + [mos pfet $x 10 0.84 0.5 1 [list TN$bit TRIM$bit VSTOR VSTOR] top]}]
+        set x [expr {$x + 3 + [mos nfet $x 10 0.42 0.5 1 [list TN$bit TRIM$bit VSS VSS] top]}]
+    }
+
+    # Test output
+    set x [expr {$x + 3 + [mos pfet $x 10 0.42 1 1 {TEST_ENB TEST_EN VSTOR VSTOR} top]}]
+    set x [expr {$x + 3 + [mos nfet $x 10 0.42 1 1 {TEST_ENB TEST_EN VSS VSS} top]}]
+    set x [expr {$x + 3 + [mos nfet $x 10 0.42 4 1 {VREF TEST_EN TM VSS} top]}]
+    set x [expr {$x + 3 + [mos pfet $x 10 0.42 4 1 {VREF TEST_ENB TM VSTOR} top]}]
+    set x [expr {$x + 3 + [mos nfet $x 10 0.42 4 1 {TM TEST_ENB VSS VSS} top]}]
+    set x [expr {$x + 3 + [mos nfet $x 10 0.42 0.5 1 {VREF_TEST TEST_EN TM VSS} top]}]
+    set x [expr {$x + 3 + [mos pfet $x 10 0.42 0.5 1 {VREF_TEST TEST_ENB TM VSTOR} top]}]
+
+    # PNP among eight dummies
+    set x [expr {$x + 4}]
+    for {set row 0} {$row < 3} {incr row} {
+        for {set column 0} {$column < 3} {incr column} {
+            set emitter [expr {$row == 1 && $column == 1 ? "E" : "VSS"}]
+            pnp [expr {$x + 8 * $column}] [expr {10 + 8 * $row}] $emitter [expr {0.5 * ($row - 1)}]
+        }
+    }
+    set x [expr {$x + 26}]
+
+    channel 126 {VSTOR TRIM3 TRIM2 TRIM1 TRIM0 TN3 TN2 TN1 TN0 TEST_EN TEST_ENB VREF_TEST TM
+        T3 T2 T1 T0 E VSS IPTAT VSS RF_1 RF_2 VSS VREF VSS}
+    wire -2 [expr {$x + 2}] {VSTOR VSS IPTAT TRIM3 TRIM2 TRIM1 TRIM0 TEST_EN VREF VREF_TEST} {RF_2}
+    finish vref
+}
+
+# bias_gen: four rows, each under its own channel. The bottom row holds the resistors with the
+# supply filter MIMs over them, the PNP array and the NMOS devices. The PMOS current sources
+# of PG are stacks of sixteen (thirty-two for the reference leg) that are interleaved stage by
+# stage over the top two rows, and the start-up and flag stacks share the second row.
+
+proc stage {stack count k {gate PG} {top VS} {body VS} {last ""}} {
+    set drain [expr {$k == $count ? ($last eq "" ? "D$stack" : $last) : "MP${stack}_$k"}]
+    set source [expr {$k == 1 ? $top : "MP${stack}_[expr {$k - 1}]"}]
+    return [list $drain $gate $source $body]
+}
+
+proc bias_gen {} {
+    start bias_gen
+    set left -40
+    set right 0
+
+    # Resistors, 117.5 um units for R1 as in the reference's R2, and the filter MIMs over them
+    set x 0
+    set x [dummy_resistor $x 0 125]
+    set x [resistor $x 0 2 125 {VS VSTOR}]
+    set x [dummy_resistor $x 0 117.5]
+    set x [resistor $x 0 140 117.5 {RS E2}]
+    set x [dummy_resistor $x 0 117.5]
+    set x [resistor $x 0 40 125 {VSS SX}]
+    set x [dummy_resistor $x 0 125]
+    tap [expr {$x + 1}] 60
+    for {set k 0} {$k < 6} {incr k} {mim [expr {2 + 32.5 * $k}] 40 28.58 {VS VSS}}
+    set x [expr {max($x, 198) + 6}]
+
+    # PNP array: Q1 in the centre of the 24 units of Q2, inside a ring of dummies
+    for {set row 0} {$row < 7} {incr row} {
+        for {set column 0} {$column < 7} {incr column} {
+            set ring [expr {max(abs($row - 3), abs($column - 3))}]
+            set emitter [lindex {E1 E2 E2 VSS} $ring]
+            pnp [expr {$x + 8 * $column}] [expr {4 + 8 * $row}] $emitter [expr {0.5 * ($row - 3)}]
+        }
+    }
+    set x [expr {$x + 60}]
+    pnp $x 4 EDN
+    set x [expr {$x + 12}]
+    mim $x 4 2.5 {VS X}
+    mim [expr {$x + 8}] 4 2 {VS XN}
+    set x [expr {$x + 16}]
+
+    # NMOS
+    foreach {nets w l nf} {
+        {NG NG E1 VSS} 40 20 1
+        {D2 NG RS VSS} 40 20 1
+        {PG NG D2 VSS} 40 1 2
+        {NR NR VSS VSS} 20 2 1
+        {B NR VSS VSS} 8 2 1
+        {Q NR VSS VSS} 8 2 1
+        {Q X VSS VSS} 0.42 0.5 1
+        {QB Q VSS VSS} 0.42 2 1
+        {BIAS_OK QB VSS VSS} 1 1 1
+        {X NG VSS VSS} 0.42 10 1
+        {PG X SX VSS} 1 1 1
+        {VS XN NG VSS} 0.42 1 1
+        {VS X NG VSS} 2 1 1
+        {XN NG EDN VSS} 0.42 2 1
+    } {
+        set x [expr {$x + 3 + [mos nfet $x 0 $w $l $nf $nets top]}]
+    }
+    set right [expr {max($right, $x)}]
+    set y [channel_for_pins [expr {[row_top] + 4}] {VSTOR VSS VS IPTAT ICOMP BIAS_OK}]
+    wire $left $right {VSTOR VSS IPTAT ICOMP BIAS_OK}
+
+    # Second row: cascodes of the PG sources, output inverters, start-up stacks
+    set y0 [expr {$y + 3}]
+    set x 0
+    foreach {nets w l nf} {
+        {PG PG DD VS} 20 0.5 2
+        {NG PG DA VS} 20 0.5 2
+        {IPTAT PG DT VS} 20 0.5 2
+        {ICOMP PG DC VS} 20 0.5 2
+        {NR PG DR VS} 20 0.5 2
+        {QB Q VS VS} 0.42 2 1
+        {BIAS_OK QB VSTOR VSTOR} 2 1 1
+        {SU_1 SU_1 VS VS} 0.42 20 1
+        {SU_2 SU_2 SU_1 SU_1} 0.42 20 1
+        {SU_3 SU_3 SU_2 SU_2} 0.42 20 1
+        {X X SU_3 SU_3} 0.42 20 1
+    } {
+        set x [expr {$x + 3 + [mos pfet $x $y0 $w $l $nf $nets top]}]
+    }
+    for {set k 1} {$k <= 14} {incr k} {
+        set x [expr {$x + 3 + [mos pfet $x $y0 0.43 20 1 [stage K 14 $k K1 VS VS K1] top]}]
+        set x [expr {$x + 3 + [mos pfet $x $y0 0.43 20 1 [stage L 14 $k B K1 K1 B] top]}]
+        set x [expr {$x + 3 + [mos pfet $x $y0 0.86 20 2 [stage U 14 $k K1 VS VS Q] top]}]
+    }
+    set right [expr {max($right, $x)}]
+    set y [channel_for_pins [expr {[row_top] + 4}] {VS}]
+    wire $left $right {}
+
+    # Third and fourth rows: the PG stacks, half of every stack in each row, stage by stage
+    foreach half {0 1} {
+        set y0 [expr {$y + 3}]
+        set x 0
+        for {set k [expr {1 + 8 * $half}]} {$k <= 8 + 8 * $half} {incr k} {
+            set x [expr {$x + 3 + [mos pfet $x $y0 0.43 20 1 [stage D 16 $k] top]}]
+            set x [expr {$x + 3 + [mos pfet $x $y0 0.43 20 1 [stage R 32 [expr {2 * $k - 1}]] top]}]
+            set x [expr {$x + 3 + [mos pfet $x $y0 1.72 20 4 [stage T 16 $k] top]}]
+            set x [expr {$x + 3 + [mos pfet $x $y0 0.43 20 1 [stage R 32 [expr {2 * $k}]] top]}]
+            set x [expr {$x + 3 + [mos pfet $x $y0 0.43 20 1 [stage A 16 $k] top]}]
+            if {$k % 2 == 0} {
+                set x [expr {$x + 3 + [mos pfet $x $y0 0.42 20 1 [stage C 8 [expr {$k / 2}]] top]}]
+            }
+        }
+        set right [expr {max($right, $x)}]
+        set y [channel_for_pins [expr {[row_top] + 4}] {VS PG}]
+        wire $left $right {}
+    }
+
+    spines -2
+    finish bias_gen
+}
+
+fb_divider
+vref
+bias_gen
+quit -noprompt
