@@ -7,6 +7,7 @@
 
 set instances 0
 set top 0
+set ports {}
 set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
 file mkdir $out
 file delete {*}[glob -nocomplain $out/*.mag $out/*.gds]
@@ -113,6 +114,17 @@ proc tap {x y} {
     pin VSS $x $y li
 }
 
+# Substrate guard ring on VSS, tap and local interconnect, pinned at its top left corner
+proc guard_ring {x1 y1 x2 y2} {
+    foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + 0.5}] $x1 [expr {$y2 - 0.5}] $x2 $y2 \
+                           $x1 $y1 [expr {$x1 + 0.5}] $y2 [expr {$x2 - 0.5}] $y1 $x2 $y2] {
+        rect psd $a $b $c $d
+        rect locali $a $b $c $d
+        rect psc [expr {$a + 0.165}] [expr {$b + 0.165}] [expr {$c - 0.165}] [expr {$d - 0.165}]
+    }
+    pin VSS [expr {$x1 + 0.25}] [expr {$y2 - 0.25}] li
+}
+
 # Dummy resistor: two units in series with both ends on VSS
 proc dummy_resistor {x y length {pitch 1.0}} {
     return [resistor $x $y 2 $length {VSS VSS} $pitch]
@@ -201,6 +213,7 @@ proc wire {left right ports {names {}}} {
     }
     foreach net $ports {
         set y [dict get $::tracks $net]
+        dict set ::ports [cellname list self] $net [list $left $y]
         box [format %.3fum [expr {$left + 0.8}]] [format %.3fum [expr {$y - 0.2}]] [format %.3fum [expr {$left + 1.2}]] [format %.3fum [expr {$y + 0.2}]]
         label $net FreeSans 0.3 0 0 0 c metal3
         port make
@@ -256,12 +269,20 @@ proc row_top {} {
 proc finish {cell} {
     select top cell
     port renumber
-    gds write $::out/$cell.gds
+}
+
+# One GDS for the whole hierarchy. A second GDS write in the same session drops the rpm
+# layer from the resistor cells already written, so every cell goes out in this one file.
+proc write_all {} {
+    load reg_core
+    gds write $::out/reg_core.gds
+    set names {}
     foreach name [cellname list allcells] {
         if {[string match "(*" $name]} continue
         cellname filepath $name $::out
+        lappend names $name
     }
-    writeall force
+    writeall force {*}$names
 }
 
 # fb_divider: five 3000 um resistors (one over four), each as six 500 um segments of five
@@ -475,7 +496,97 @@ proc bias_gen {} {
     finish bias_gen
 }
 
+# fb_comp: input pair and hysteresis unit in one row of 1.5/20 units, common-centroid between
+# dummies, then the split mirror, the tail and output stages, all inside a VSS guard ring.
+# FB and VREF take the top tracks, each between VSS shields, clear of VSTOR, EN, ENB and OUT2.
+
+proc fb_comp {} {
+    start fb_comp
+    set x 2
+    set y 2
+    foreach unit {dummy B A B A X B A B A B dummy} {
+        set nets [dict get {dummy {VSS VSS VSS VSS} A {OUT1 FB TAIL VSS} B {DIODE VREF TAIL VSS} X {XD FB TAIL VSS}} $unit]
+        set x [expr {$x + 3 + [mos nfet $x $y 1.5 20 1 $nets top]}]
+    }
+    foreach half {1 2 2 1} {
+        set nets [expr {$half == 1 ? {DIODE DIODE VSTOR VSTOR} : {OUT1 DIODE VSTOR VSTOR}}]
+        set x [expr {$x + 3 + [mos pfet $x $y 4 20 1 $nets top]}]
+    }
+    foreach nets {{TAIL ICOMP VSS VSS} {ICOMP ICOMP VSS VSS} {TAIL ICOMP VSS VSS} {TAIL ICOMP VSS VSS}} {
+        set x [expr {$x + 3 + [mos nfet $x $y 2 8 1 $nets top]}]
+    }
+    foreach {kind nets w l} {
+        pfet {XD EN OUT1 VSTOR} 0.42 0.5
+        pfet {XD ENB DIODE VSTOR} 0.42 0.5
+        pfet {OUT2 OUT1 VSTOR VSTOR} 0.42 1
+        nfet {OUT2 ICOMP VSS VSS} 1 8
+        pfet {EN OUT2 VSTOR VSTOR} 0.84 1
+        nfet {EN OUT2 VSS VSS} 0.42 1
+        pfet {ENB EN VSTOR VSTOR} 0.84 1
+        nfet {ENB EN VSS VSS} 0.42 1
+    } {
+        set x [expr {$x + 3 + [mos $kind $x $y $w $l 1 $nets top]}]
+    }
+    set top [row_top]
+    guard_ring 0 0 [expr {$x + 1}] [expr {$top + 1.5}]
+    channel [expr {$top + 4}] {VSTOR EN ENB OUT2 OUT1 DIODE XD ICOMP TAIL VSS FB VSS VREF VSS}
+    wire -2 [expr {$x + 3}] {VSTOR VSS ICOMP FB VREF EN}
+    finish fb_comp
+}
+
+# reg_core: the four cells stacked with their left edges (and so their port tracks) aligned.
+# Each port track is carried left on metal3 to a metal4 trunk for its net. VREF and FB trunks
+# sit between VSS trunks, and VSTOR is the outermost.
+
+proc reg_core {} {
+    start reg_core
+    set places {vref {2 0} fb_comp {2 156} fb_divider {522 156} bias_gen {40 301}}
+    foreach {cell offset} $places {
+        lassign $offset dx dy
+        box 0 0 0 0
+        getcell $cell child 0 0 parent ${dx}um ${dy}um
+    }
+
+    set order {VSS VREF VSS FB VSS IPTAT ICOMP BIAS_OK EN VOUT TEST_EN VREF_TEST TRIM0 TRIM1 TRIM2 TRIM3 VSTOR}
+    set trunks {}
+    set x -3
+    foreach net $order {
+        dict lappend trunks $net $x
+        set x [expr {$x - 1.4}]
+    }
+
+    set spans {}
+    foreach {cell offset} $places {
+        lassign $offset dx dy
+        dict for {net point} [dict get $::ports $cell] {
+            lassign $point left y
+            set y [expr {$y + $dy}]
+            set xs [dict get $trunks $net]
+            rect metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {$y - 0.2}] [expr {$left + $dx}] [expr {$y + 0.2}]
+            foreach trunk $xs {
+                via3 $trunk $y
+                dict lappend spans $trunk $y
+            }
+        }
+    }
+    dict for {trunk ys} $spans {
+        rect metal4 [expr {$trunk - 0.3}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] [expr {$trunk + 0.3}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+    }
+
+    foreach net {VSTOR VSS VOUT TRIM3 TRIM2 TRIM1 TRIM0 VREF EN BIAS_OK TEST_EN VREF_TEST} {
+        set trunk [lindex [dict get $trunks $net] 0]
+        set y [tcl::mathfunc::min {*}[dict get $spans $trunk]]
+        box [format %.3fum [expr {$trunk - 0.2}]] [format %.3fum [expr {$y - 0.2}]] [format %.3fum [expr {$trunk + 0.2}]] [format %.3fum [expr {$y + 0.2}]]
+        label $net FreeSans 0.3 0 0 0 c metal4
+        port make
+    }
+    finish reg_core
+}
+
 fb_divider
 vref
 bias_gen
+fb_comp
+reg_core
+write_all
 quit -noprompt

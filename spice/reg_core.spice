@@ -5,9 +5,4 @@ xbias VSTOR VSS IPTAT ICOMP BIAS_OK bias_gen
 xref VSTOR VSS IPTAT TRIM3 TRIM2 TRIM1 TRIM0 TEST_EN VREF VREF_TEST vref
 xdiv VOUT FB VSS fb_divider
 xcomp VSTOR VSS ICOMP FB VREF EN fb_comp
-
-* wire loads
-Cw_iptat IPTAT VSS 10f
-Cw_icomp ICOMP VSS 10f
-Cw_fb FB VSS 15f
 .ends reg_core

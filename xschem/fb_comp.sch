@@ -206,32 +206,3 @@ C {lab_pin.sym} 2380 100 0 0 {name=l87 lab=EN}
 C {lab_pin.sym} 2420 100 0 1 {name=l88 lab=VSS}
 T {L 1 limits the crossing
 current on slow edges} 2200 160 0 0 0.2 0.2 {}
-C {capa.sym} 500 700 0 0 {name=Cw1
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 500 670 0 1 {name=l89 lab=OUT1}
-C {lab_pin.sym} 500 730 0 1 {name=l90 lab=VSS}
-C {capa.sym} 650 700 0 0 {name=Cw2
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 650 670 0 1 {name=l91 lab=OUT2}
-C {lab_pin.sym} 650 730 0 1 {name=l92 lab=VSS}
-C {capa.sym} 800 700 0 0 {name=Cw3
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 800 670 0 1 {name=l93 lab=EN}
-C {lab_pin.sym} 800 730 0 1 {name=l94 lab=VSS}
-C {capa.sym} 950 700 0 0 {name=Cw4
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 950 670 0 1 {name=l95 lab=VREF}
-C {lab_pin.sym} 950 730 0 1 {name=l96 lab=VSS}
-T {wire loads at 0.1 fF/um} 500 760 0 0 0.2 0.2 {}
