@@ -84,26 +84,31 @@ proc mos {kind x y w l nf nets side} {
     return [expr {2 * $half_x}]
 }
 
-# A run of equal res_high_po_0p35 units joined in series, poly lower-left of the first at (x, y).
-# Returns the x after the run. Both ends are pinned.
-proc resistor {x y count length nets {pitch 1.0}} {
+# res_high_po_0p35 serpentines from the kit's generator, joined in series at their bottom heads.
+# Each shape is {segments length}; segments must be even so that both heads sit at the bottom.
+# One serpentine extracts as one device. A two-segment one extracts about 4 um short of twice
+# its length, so those are drawn longer. Returns the x after the chain; both ends are pinned.
+proc snakes {x y shapes nets} {
     lassign $nets first last
-    for {set k 0} {$k < $count} {incr k} {
-        generate sky130_fd_pr__res_high_po_0p35 [expr {$x + $k * $pitch}] $y [list l $length guard 0]
+    set start $x
+    set previous ""
+    foreach shape $shapes {
+        lassign $shape segments length
+        generate sky130_fd_pr__res_high_po_0p35 $x $y [list l $length nx $segments snake 1 guard 0]
+        if {$previous ne ""} {
+            rect locali [expr {$previous - 0.35}] [expr {$y + 0.4}] [expr {$x + 0.35}] [expr {$y + 1.76}]
+        }
+        set previous [expr {$x + ($segments - 1) * 0.83 + 0.35}]
+        reach [expr {$y + $length + 1}]
+        set x [expr {$previous + 1.0}]
     }
-    set top [expr {$y + $length + 3.08}]
-    set bottom [expr {$y + 1.08}]
-    reach [expr {$y + $length + 4.2}]
-    for {set k 0} {$k < $count - 1} {incr k} {
-        set x1 [expr {$x + $k * $pitch + 0.05}]
-        set x2 [expr {$x + ($k + 1) * $pitch + 0.3}]
-        set level [expr {$k % 2 ? $bottom : $top}]
-        rect metal1 $x1 [expr {$level - 0.25}] $x2 [expr {$level + 0.25}]
-    }
-    pin $first [expr {$x + 0.175}] $bottom m1
-    set end [expr {$count % 2 ? $top : $bottom}]
-    pin $last [expr {$x + ($count - 1) * $pitch + 0.175}] $end m1
-    return [expr {$x + $count * $pitch}]
+    pin $first [expr {$start + 0.175}] [expr {$y + 1.08}] li
+    pin $last [expr {$previous - 0.175}] [expr {$y + 1.08}] li
+    return $x
+}
+
+proc repeat {count item} {
+    return [lrepeat $count $item]
 }
 
 # Substrate tap on VSS
@@ -125,9 +130,9 @@ proc guard_ring {x1 y1 x2 y2} {
     pin VSS [expr {$x1 + 0.25}] [expr {$y2 - 0.25}] li
 }
 
-# Dummy resistor: two units in series with both ends on VSS
-proc dummy_resistor {x y length {pitch 1.0}} {
-    return [resistor $x $y 2 $length {VSS VSS} $pitch]
+# Dummy serpentine with both heads on VSS
+proc dummy_resistor {x y length} {
+    return [snakes $x $y [list [list 2 $length]] {VSS VSS}]
 }
 
 # Vertical PNP, cell lower-left at (x, y); base ring strapped to the collector ring (both VSS)
@@ -164,7 +169,6 @@ proc channel {y0 order} {
 
 # Straps from every pin to its net's first track, then the tracks, then the port labels
 proc wire {left right ports {names {}}} {
-    set extent {}
     foreach item $::pins {
         lassign $item net x y layer
         if {![dict exists $::tracks $net]} {error "no track for net $net"}
@@ -199,10 +203,28 @@ proc wire {left right ports {names {}}} {
         }
     }
 
+    # A track runs only over its own pins, so that few straps cross it, unless it must reach the
+    # left edge for a port, a label or a spine. Shields run the whole width.
+    set extent {}
+    foreach item $::pins {
+        lassign $item net x
+        if {[dict exists $extent $net]} {
+            lassign [dict get $extent $net] low high
+            dict set extent $net [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+        } else {
+            dict set extent $net [list $x $x]
+        }
+    }
     dict for {net rows} $::track_rows {
         dict lappend ::spine_rows $net [lindex $rows 0]
-        foreach y $rows {
-            rect metal3 $left [expr {$y - 0.2}] $right [expr {$y + 0.2}]
+        if {[llength $rows] > 1} {
+            foreach y $rows {
+                rect metal3 $left [expr {$y - 0.2}] $right [expr {$y + 0.2}]
+            }
+        } else {
+            lassign [expr {[dict exists $extent $net] ? [dict get $extent $net] : [list $left $left]}] low high
+            set edge [expr {$net in $ports || $net in $names}]
+            lappend ::segments [list $net [lindex $rows 0] $left $low $high $edge]
         }
         if {[llength $rows] > 1} {
             set low [tcl::mathfunc::min {*}$rows]
@@ -231,6 +253,7 @@ proc start {cell} {
     load $cell
     set ::pins {}
     set ::spine_rows {}
+    set ::segments {}
 }
 
 # Channel whose tracks follow the pins of the row below it, after the nets named first
@@ -267,6 +290,14 @@ proc row_top {} {
 }
 
 proc finish {cell} {
+    foreach segment $::segments {
+        lassign $segment net y left low high edge
+        if {$edge || [llength [dict get $::spine_rows $net]] > 1} {
+            set low $left
+            set high [expr {max($high, 0)}]
+        }
+        rect metal3 [expr {$low - 0.3}] [expr {$y - 0.2}] [expr {max($high + 0.3, $low + 1.0)}] [expr {$y + 0.2}]
+    }
     select top cell
     port renumber
 }
@@ -285,25 +316,24 @@ proc write_all {} {
     writeall force {*}$names
 }
 
-# fb_divider: five 3000 um resistors (one over four), each as six 500 um segments of five
-# 100 um units, interleaved R1..R5 so that process gradients cancel, with dummies at both ends
+# fb_divider: five 3000 um resistors (one over four), each as six 500 um serpentines,
+# interleaved R1..R5 so that process gradients cancel, with dummies at both ends
 
 proc fb_divider {} {
     start fb_divider
     set nodes {VOUT FB TAP3 TAP2 TAP1 VSS}
     set x 0
-    set x [dummy_resistor $x 0 100]
+    set x [dummy_resistor $x 0 125]
     for {set segment 0} {$segment < 6} {incr segment} {
         for {set r 0} {$r < 5} {incr r} {
             set a [lindex $nodes $r]
             set b [lindex $nodes [expr {$r + 1}]]
             set from [expr {$segment == 0 ? $a : "R[expr {$r + 1}]_$segment"}]
             set to [expr {$segment == 5 ? $b : "R[expr {$r + 1}]_[expr {$segment + 1}]"}]
-            set x [resistor $x 0 5 100 [list $from $to]]
-            set x [expr {$x + 0.5}]
+            set x [snakes $x 0 {{4 125}} [list $from $to]]
         }
     }
-    set x [dummy_resistor $x 0 100]
+    set x [dummy_resistor $x 0 125]
     tap [expr {$x + 1}] 50
 
     set order {VSS VOUT VSS}
@@ -311,31 +341,32 @@ proc fb_divider {} {
         for {set s 1} {$s <= 5} {incr s} {lappend order R${r}_$s}
     }
     lappend order TAP3 TAP2 TAP1 VSS FB VSS
-    channel 108 $order
+    channel [expr {[row_top] + 4}] $order
     wire -2 [expr {$x + 2}] {VOUT FB VSS}
     finish fb_divider
 }
 
-# vref: every resistor in 117.5 um units, so the trim steps are 2, 4, 8 and 16 units of the
-# PTAT resistor R2. The three MIMs sit over the resistors. Q1 is the centre of a 3 x 3 PNP array.
+# vref: R2, R3 and the filter resistor are 2000 um serpentines of 125 um, as in the schematic.
+# The trim resistors are 2, 4, 8 and 16 segments of 117.5 um (RT0 longer, see snakes). The three MIMs sit over the
+# resistors. Q1 is the centre of a 3 x 3 PNP array.
 
 proc vref {} {
     start vref
-    set unit 117.5
+    set unit {16 125}
     set x 0
-    set x [dummy_resistor $x 0 $unit]
-    set x [resistor $x 0 250 $unit {IPTAT T3}]
-    set x [resistor $x 0 16 $unit {T3 T2}]
-    set x [resistor $x 0 8 $unit {T2 T1}]
-    set x [resistor $x 0 4 $unit {T1 T0}]
-    set x [resistor $x 0 2 $unit {T0 E}]
-    set x [dummy_resistor $x 0 $unit]
-    set x [resistor [expr {$x + 2}] 0 528 $unit {E VSS}]
-    set x [dummy_resistor $x 0 $unit]
-    set x [resistor [expr {$x + 2}] 0 17 $unit {IPTAT RF_1}]
-    set x [resistor $x 0 17 $unit {RF_1 RF_2}]
-    set x [resistor $x 0 17 $unit {RF_2 VREF}]
-    set x [dummy_resistor $x 0 $unit]
+    set x [dummy_resistor $x 0 125]
+    set x [snakes $x 0 [concat [repeat 14 $unit] {{12 118.335}}] {IPTAT T3}]
+    set x [snakes $x 0 {{16 117.5}} {T3 T2}]
+    set x [snakes $x 0 {{8 117.5}} {T2 T1}]
+    set x [snakes $x 0 {{4 117.5}} {T1 T0}]
+    set x [snakes $x 0 {{2 119.515}} {T0 E}]
+    set x [dummy_resistor $x 0 125]
+    set x [snakes [expr {$x + 2}] 0 [repeat 31 $unit] {E VSS}]
+    set x [dummy_resistor $x 0 125]
+    set x [snakes [expr {$x + 2}] 0 [list $unit] {IPTAT RF_1}]
+    set x [snakes $x 0 [list $unit] {RF_1 RF_2}]
+    set x [snakes $x 0 [list $unit] {RF_2 VREF}]
+    set x [dummy_resistor $x 0 125]
     tap [expr {$x + 1}] 60
 
     # Caps over the resistors
@@ -395,14 +426,14 @@ proc bias_gen {} {
     set left -40
     set right 0
 
-    # Resistors, 117.5 um units for R1 as in the reference's R2, and the filter MIMs over them
+    # Resistors, R1 of the same 125 um serpentines as the reference's R2, and the filter MIMs over them
     set x 0
     set x [dummy_resistor $x 0 125]
-    set x [resistor $x 0 2 125 {VS VSTOR}]
-    set x [dummy_resistor $x 0 117.5]
-    set x [resistor $x 0 140 117.5 {RS E2}]
-    set x [dummy_resistor $x 0 117.5]
-    set x [resistor $x 0 40 125 {VSS SX}]
+    set x [snakes $x 0 {{2 127.015}} {VS VSTOR}]
+    set x [dummy_resistor $x 0 125]
+    set x [snakes $x 0 [concat [repeat 8 {16 125}] {{4 100}}] {RS E2}]
+    set x [dummy_resistor $x 0 125]
+    set x [snakes $x 0 {{16 125} {16 125} {8 125}} {VSS SX}]
     set x [dummy_resistor $x 0 125]
     tap [expr {$x + 1}] 60
     for {set k 0} {$k < 6} {incr k} {mim [expr {2 + 32.5 * $k}] 40 28.58 {VS VSS}}
