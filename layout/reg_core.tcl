@@ -529,7 +529,8 @@ proc bias_gen {} {
 
 # fb_comp: input pair and hysteresis unit in one row of 1.5/20 units, common-centroid between
 # dummies, then the split mirror, the tail and output stages, all inside a VSS guard ring.
-# FB and VREF take the top tracks, each between VSS shields, clear of VSTOR, EN, ENB and OUT2.
+# FB and VREF tracks lie between VSS shields, and EN runs above the last shield so that no FB
+# or VREF strap crosses it.
 
 proc fb_comp {} {
     start fb_comp
@@ -560,7 +561,7 @@ proc fb_comp {} {
     }
     set top [row_top]
     guard_ring 0 0 [expr {$x + 1}] [expr {$top + 1.5}]
-    channel [expr {$top + 4}] {VSTOR EN ENB OUT2 OUT1 DIODE XD ICOMP TAIL VSS FB VSS VREF VSS}
+    channel [expr {$top + 4}] {VSTOR ENB OUT2 OUT1 DIODE XD ICOMP TAIL VSS FB VSS VREF VSS EN}
     wire -2 [expr {$x + 3}] {VSTOR VSS ICOMP FB VREF EN}
     finish fb_comp
 }
