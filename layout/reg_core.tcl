@@ -8,6 +8,7 @@
 set instances 0
 set top 0
 set ports {}
+set extents {}
 set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
 file mkdir $out
 file delete {*}[glob -nocomplain $out/*.mag $out/*.gds]
@@ -299,6 +300,7 @@ proc finish {cell} {
         rect metal3 [expr {$low - 0.3}] [expr {$y - 0.2}] [expr {max($high + 0.3, $low + 1.0)}] [expr {$y + 0.2}]
     }
     select top cell
+    dict set ::extents $cell [lmap value [box values] {expr {$value / 200.0}}]
     port renumber
 }
 
@@ -527,41 +529,53 @@ proc bias_gen {} {
     finish bias_gen
 }
 
-# fb_comp: input pair and hysteresis unit in one row of 1.5/20 units, common-centroid between
-# dummies, then the split mirror, the tail and output stages, all inside a VSS guard ring.
-# FB and VREF tracks lie between VSS shields, and EN runs above the last shield so that no FB
-# or VREF strap crosses it.
+# fb_comp: the input pair in one row of 1.5/20 units, as near common-centroid as five and five
+# allow (ABBAABBAAB), between dummies. The ICOMP mirror, the hysteresis source MNH and the second
+# stage source MNS share a row of L = 8 devices, then the split load mirror, the clamp, the
+# Schmitt trigger and the EN buffers, all inside a VSS guard ring. FB and VREF tracks lie between
+# VSS shields, and EN runs above the last shield so that no FB or VREF strap crosses it.
 
 proc fb_comp {} {
     start fb_comp
     set x 2
     set y 2
-    foreach unit {dummy B A B A X B A B A B dummy} {
-        set nets [dict get {dummy {VSS VSS VSS VSS} A {OUT1 FB TAIL VSS} B {DIODE VREF TAIL VSS} X {XD FB TAIL VSS}} $unit]
-        set x [expr {$x + 3 + [mos nfet $x $y 1.5 20 1 $nets top]}]
+    set units {dummy {VSS VSS VSS VSS} A {OUT1 FB TAIL VSS} B {DIODE VREF TAIL VSS}}
+    foreach unit {dummy A B B A A B B A A B dummy} {
+        set x [expr {$x + 3 + [mos nfet $x $y 1.5 20 1 [dict get $units $unit] top]}]
+    }
+    set units {dummy {VSS VSS VSS VSS 2} T {TAIL ICOMP VSS VSS 2} N {ICOMP ICOMP VSS VSS 2}
+        H {DIODE ICOMP HS VSS 1.6} S {OUT2 ICOMP VSS VSS 1.6}}
+    foreach unit {dummy T H N T S T dummy} {
+        set nets [lrange [dict get $units $unit] 0 3]
+        set w [lindex [dict get $units $unit] 4]
+        set x [expr {$x + 3 + [mos nfet $x $y $w 8 1 $nets top]}]
     }
     foreach half {1 2 2 1} {
         set nets [expr {$half == 1 ? {DIODE DIODE VSTOR VSTOR} : {OUT1 DIODE VSTOR VSTOR}}]
         set x [expr {$x + 3 + [mos pfet $x $y 4 20 1 $nets top]}]
     }
-    foreach nets {{TAIL ICOMP VSS VSS} {ICOMP ICOMP VSS VSS} {TAIL ICOMP VSS VSS} {TAIL ICOMP VSS VSS}} {
-        set x [expr {$x + 3 + [mos nfet $x $y 2 8 1 $nets top]}]
-    }
     foreach {kind nets w l} {
-        pfet {XD EN OUT1 VSTOR} 0.42 0.5
-        pfet {XD ENB DIODE VSTOR} 0.42 0.5
-        pfet {OUT2 OUT1 VSTOR VSTOR} 0.42 1
-        nfet {OUT2 ICOMP VSS VSS} 1 8
-        pfet {EN OUT2 VSTOR VSTOR} 0.84 1
-        nfet {EN OUT2 VSS VSS} 0.42 1
-        pfet {ENB EN VSTOR VSTOR} 0.84 1
-        nfet {ENB EN VSS VSS} 0.42 1
+        nfet {VSTOR DIODE OUT1 VSS} 1 1
+        pfet {OUT2 OUT1 VSTOR VSTOR} 0.42 4
+        pfet {P1 OUT2 VSTOR VSTOR} 0.84 2
+        pfet {X OUT2 P1 VSTOR} 0.84 2
+        pfet {VSS X P1 VSTOR} 0.42 2
+        nfet {X OUT2 N1 VSS} 0.42 2
+        nfet {N1 OUT2 VSS VSS} 0.42 2
+        nfet {VSTOR X N1 VSS} 1 2
+        pfet {ENB X VSTOR VSTOR} 0.84 0.5
+        nfet {ENB X VSS VSS} 0.42 0.5
+        pfet {EN ENB VSTOR VSTOR} 1 0.5
+        nfet {EN ENB VSS VSS} 0.42 0.5
+        nfet {HS EN VSS VSS} 0.42 1
     } {
         set x [expr {$x + 3 + [mos $kind $x $y $w $l 1 $nets top]}]
     }
+    mim $x $y 15 {ICOMP VSS}
+    set x [expr {$x + 20}]
     set top [row_top]
     guard_ring 0 0 [expr {$x + 1}] [expr {$top + 1.5}]
-    channel [expr {$top + 4}] {VSTOR ENB OUT2 OUT1 DIODE XD ICOMP TAIL VSS FB VSS VREF VSS EN}
+    channel [expr {$top + 4}] {VSTOR ENB OUT2 X P1 N1 OUT1 DIODE HS ICOMP TAIL VSS FB VSS VREF VSS EN}
     wire -2 [expr {$x + 3}] {VSTOR VSS ICOMP FB VREF EN}
     finish fb_comp
 }
@@ -572,7 +586,22 @@ proc fb_comp {} {
 
 proc reg_core {} {
     start reg_core
-    set places {vref {2 0} fb_comp {2 156} fb_divider {522 156} bias_gen {40 301}}
+    set places {}
+    set y 0
+    foreach cell {vref fb_comp} {
+        lassign [dict get $::extents $cell] x1 y1 x2 y2
+        lappend places $cell [list [expr {-$x1}] [expr {$y - $y1}]]
+        set y [expr {$y + $y2 - $y1 + 10}]
+    }
+    lassign [dict get $::extents fb_comp] x1 y1 x2 y2
+    set right [expr {$x2 - $x1 + 20}]
+    set base [lindex [dict get $places fb_comp] 1]
+    lassign [dict get $::extents fb_divider] x1 y1 x2 y2
+    lappend places fb_divider [list [expr {$right - $x1}] $base]
+    set y [expr {max($y, $base + $y1 + $y2 - $y1 + 10)}]
+    lassign [dict get $::extents bias_gen] x1 y1 x2 y2
+    lappend places bias_gen [list [expr {-$x1}] [expr {$y - $y1}]]
+    puts "reg_core places: $places"
     foreach {cell offset} $places {
         lassign $offset dx dy
         box 0 0 0 0
