@@ -318,7 +318,7 @@ proc write_all {} {
     writeall force {*}$names
 }
 
-# fb_divider: five 3000 um resistors (one over four), each as six 500 um serpentines,
+# fb_divider: five 3120 um resistors (one over four), each as six 520 um serpentines,
 # interleaved R1..R5 so that process gradients cancel, with dummies at both ends
 
 proc fb_divider {} {
@@ -332,7 +332,7 @@ proc fb_divider {} {
             set b [lindex $nodes [expr {$r + 1}]]
             set from [expr {$segment == 0 ? $a : "R[expr {$r + 1}]_$segment"}]
             set to [expr {$segment == 5 ? $b : "R[expr {$r + 1}]_[expr {$segment + 1}]"}]
-            set x [snakes $x 0 {{4 125}} [list $from $to]]
+            set x [snakes $x 0 {{4 130}} [list $from $to]]
         }
     }
     set x [dummy_resistor $x 0 125]
