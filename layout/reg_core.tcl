@@ -155,12 +155,16 @@ proc mim {x y size nets} {
 }
 
 # Channel: one metal3 track per net from y0 upwards, in the order given. Repeated names are
-# shields of the same net, joined at the left end.
+# shields of the same net, joined at the left end, and "gap" leaves a track empty.
 proc channel {y0 order} {
     set ::tracks {}
     set ::track_rows {}
     set y $y0
     foreach net $order {
+        if {$net eq "gap"} {
+            set y [expr {$y + 0.8}]
+            continue
+        }
         if {![dict exists $::tracks $net]} {dict set ::tracks $net $y}
         dict lappend ::track_rows $net $y
         set y [expr {$y + 0.8}]
@@ -529,26 +533,28 @@ proc bias_gen {} {
     finish bias_gen
 }
 
-# fb_comp: the input pair in one row of 1.5/20 units, as near common-centroid as five and five
-# allow (ABBAABBAAB), between dummies. The ICOMP mirror, the hysteresis source MNH and the second
-# stage source MNS share a row of L = 8 devices, then the split load mirror, the clamp, the
-# Schmitt trigger and the EN buffers, all inside a VSS guard ring. FB and VREF tracks lie between
-# VSS shields, and EN runs above the last shield so that no FB or VREF strap crosses it.
+# fb_comp: the ICOMP mirror and the hysteresis source MNH share a row of L = 8 devices between
+# dummies. The input pair follows in 1.5/20 units, as near
+# common-centroid as five and five allow (ABBAABBAAB), then the split load mirror, the clamp,
+# the Schmitt trigger and the EN buffers, all inside a VSS guard ring. OUT1, DIODE and HS sit
+# on spaced tracks, because at the comparator's nanoamp currents a few tens of fF of coupling
+# between them slowed EN by tens of microseconds. FB and VREF tracks lie between VSS shields,
+# and EN runs above the last shield so that no FB or VREF strap crosses it.
 
 proc fb_comp {} {
     start fb_comp
     set x 2
     set y 2
-    set units {dummy {VSS VSS VSS VSS} A {OUT1 FB TAIL VSS} B {DIODE VREF TAIL VSS}}
-    foreach unit {dummy A B B A A B B A A B dummy} {
-        set x [expr {$x + 3 + [mos nfet $x $y 1.5 20 1 [dict get $units $unit] top]}]
-    }
     set units {dummy {VSS VSS VSS VSS 2} T {TAIL ICOMP VSS VSS 2} N {ICOMP ICOMP VSS VSS 2}
-        H {DIODE ICOMP HS VSS 1.6} S {OUT2 ICOMP VSS VSS 1.6}}
-    foreach unit {dummy T H N T S T dummy} {
+        H {DIODE ICOMP HS VSS 1.6}}
+    foreach unit {dummy T H N T T dummy} {
         set nets [lrange [dict get $units $unit] 0 3]
         set w [lindex [dict get $units $unit] 4]
         set x [expr {$x + 3 + [mos nfet $x $y $w 8 1 $nets top]}]
+    }
+    set units {dummy {VSS VSS VSS VSS} A {OUT1 FB TAIL VSS} B {DIODE VREF TAIL VSS}}
+    foreach unit {dummy A B B A A B B A A B dummy} {
+        set x [expr {$x + 3 + [mos nfet $x $y 1.5 20 1 [dict get $units $unit] top]}]
     }
     foreach half {1 2 2 1} {
         set nets [expr {$half == 1 ? {DIODE DIODE VSTOR VSTOR} : {OUT1 DIODE VSTOR VSTOR}}]
@@ -557,6 +563,7 @@ proc fb_comp {} {
     foreach {kind nets w l} {
         nfet {VSTOR DIODE OUT1 VSS} 1 1
         pfet {OUT2 OUT1 VSTOR VSTOR} 0.42 4
+        nfet {OUT2 ICOMP VSS VSS} 1.6 8
         pfet {P1 OUT2 VSTOR VSTOR} 0.84 2
         pfet {X OUT2 P1 VSTOR} 0.84 2
         pfet {VSS X P1 VSTOR} 0.42 2
@@ -575,7 +582,7 @@ proc fb_comp {} {
     set x [expr {$x + 20}]
     set top [row_top]
     guard_ring 0 0 [expr {$x + 1}] [expr {$top + 1.5}]
-    channel [expr {$top + 4}] {VSTOR ENB OUT2 X P1 N1 OUT1 DIODE HS ICOMP TAIL VSS FB VSS VREF VSS EN}
+    channel [expr {$top + 4}] {VSTOR ENB OUT2 X P1 N1 gap OUT1 gap DIODE gap HS gap ICOMP TAIL VSS FB VSS VREF VSS EN}
     wire -2 [expr {$x + 3}] {VSTOR VSS ICOMP FB VREF EN}
     finish fb_comp
 }
