@@ -1,9 +1,10 @@
 # reg_core layout: bias_gen, vref, fb_divider and fb_comp from the kit's device generators
 #
-# Every cell is one or two rows of devices around a wiring channel. Each net owns one
-# horizontal metal3 track in the channel, and each device terminal rises (or falls) to its
-# net's track on a straight metal2 strap, so no two straps share a column and no two tracks
-# share a row. Caps reach the channel on metal4.
+# Every cell is one or more rows of devices, each under its own wiring channel. Each net owns
+# one horizontal metal3 track in a channel, and each device terminal rises to its net's track
+# on a straight metal2 strap, so no two straps share a column and no two tracks share a row.
+# Caps reach the channel on metal4, and metal4 spines at the left edge join a net's tracks in
+# different channels.
 
 set instances 0
 set top 0
@@ -60,9 +61,9 @@ proc pin {net x y layer} {
 }
 
 # MOS, lower-left of its guard ring's centre line at (x, y). L runs along x, w is the total width.
-# nets: drain gate source body. Columns alternate source and drain from the left.
-# side: top or bottom, the gate strip and ring side that faces the channel.
-proc mos {kind x y w l nf nets side} {
+# nets: drain gate source body. Columns alternate source and drain from the left. The gate and
+# body are pinned on the top side, which faces the channel.
+proc mos {kind x y w l nf nets} {
     lassign $nets drain gate source body
     set w [expr {$w / double($nf)}]
     generate sky130_fd_pr__${kind}_g5v0d10v5 $x $y [list w $w l $l nf $nf]
@@ -72,15 +73,14 @@ proc mos {kind x y w l nf nets side} {
     set gate_y [expr {$w / 2.0 + ($kind eq "pfet" ? 0.32 : 0.275)}]
     set cx [expr {$x + $half_x}]
     set cy [expr {$y + $half_y}]
-    set sign [expr {$side eq "top" ? 1 : -1}]
     for {set k 0} {$k <= $nf} {incr k} {
         set column [expr {$cx + ($k - $nf / 2.0) * $pitch}]
         pin [expr {$k % 2 ? $drain : $source}] $column $cy m1
     }
     for {set k 0} {$k < $nf} {incr k} {
-        pin $gate [expr {$cx + ($k + 0.5 - $nf / 2.0) * $pitch}] [expr {$cy + $sign * $gate_y}] m1
+        pin $gate [expr {$cx + ($k + 0.5 - $nf / 2.0) * $pitch}] [expr {$cy + $gate_y}] m1
     }
-    pin $body [expr {$cx + $half_x - 0.3}] [expr {$cy + $sign * $half_y}] li
+    pin $body [expr {$cx + $half_x - 0.3}] [expr {$cy + $half_y}] li
     reach [expr {$cy + $half_y + 0.5}]
     return [expr {2 * $half_x}]
 }
@@ -384,21 +384,21 @@ proc vref {} {
     # Trim switches and their inverters
     set x [expr {$x + 6}]
     foreach {bit upper lower} {3 T3 T2 2 T2 T1 1 T1 T0 0 T0 E} {
-        set x [expr {$x + 3 + [mos nfet $x 10 0.42 0.5 1 [list $upper TN$bit $lower VSS] top]}]
+        set x [expr {$x + 3 + [mos nfet $x 10 0.42 0.5 1 [list $upper TN$bit $lower VSS]]}]
     }
     for {set bit 3} {$bit >= 0} {incr bit -1} {
-        set x [expr {$x + 3 + [mos pfet $x 10 0.84 0.5 1 [list TN$bit TRIM$bit VSTOR VSTOR] top]}]
-        set x [expr {$x + 3 + [mos nfet $x 10 0.42 0.5 1 [list TN$bit TRIM$bit VSS VSS] top]}]
+        set x [expr {$x + 3 + [mos pfet $x 10 0.84 0.5 1 [list TN$bit TRIM$bit VSTOR VSTOR]]}]
+        set x [expr {$x + 3 + [mos nfet $x 10 0.42 0.5 1 [list TN$bit TRIM$bit VSS VSS]]}]
     }
 
     # Test output
-    set x [expr {$x + 3 + [mos pfet $x 10 0.42 1 1 {TEST_ENB TEST_EN VSTOR VSTOR} top]}]
-    set x [expr {$x + 3 + [mos nfet $x 10 0.42 1 1 {TEST_ENB TEST_EN VSS VSS} top]}]
-    set x [expr {$x + 3 + [mos nfet $x 10 0.42 4 1 {VREF TEST_EN TM VSS} top]}]
-    set x [expr {$x + 3 + [mos pfet $x 10 0.42 4 1 {VREF TEST_ENB TM VSTOR} top]}]
-    set x [expr {$x + 3 + [mos nfet $x 10 0.42 4 1 {TM TEST_ENB VSS VSS} top]}]
-    set x [expr {$x + 3 + [mos nfet $x 10 0.42 0.5 1 {VREF_TEST TEST_EN TM VSS} top]}]
-    set x [expr {$x + 3 + [mos pfet $x 10 0.42 0.5 1 {VREF_TEST TEST_ENB TM VSTOR} top]}]
+    set x [expr {$x + 3 + [mos pfet $x 10 0.42 1 1 {TEST_ENB TEST_EN VSTOR VSTOR}]}]
+    set x [expr {$x + 3 + [mos nfet $x 10 0.42 1 1 {TEST_ENB TEST_EN VSS VSS}]}]
+    set x [expr {$x + 3 + [mos nfet $x 10 0.42 4 1 {VREF TEST_EN TM VSS}]}]
+    set x [expr {$x + 3 + [mos pfet $x 10 0.42 4 1 {VREF TEST_ENB TM VSTOR}]}]
+    set x [expr {$x + 3 + [mos nfet $x 10 0.42 4 1 {TM TEST_ENB VSS VSS}]}]
+    set x [expr {$x + 3 + [mos nfet $x 10 0.42 0.5 1 {VREF_TEST TEST_EN TM VSS}]}]
+    set x [expr {$x + 3 + [mos pfet $x 10 0.42 0.5 1 {VREF_TEST TEST_ENB TM VSTOR}]}]
 
     # PNP among eight dummies
     set x [expr {$x + 4}]
@@ -477,7 +477,7 @@ proc bias_gen {} {
         {VS X NG VSS} 2 1 1
         {XN NG EDN VSS} 0.42 2 1
     } {
-        set x [expr {$x + 3 + [mos nfet $x 0 $w $l $nf $nets top]}]
+        set x [expr {$x + 3 + [mos nfet $x 0 $w $l $nf $nets]}]
     }
     set right [expr {max($right, $x)}]
     set y [channel_for_pins [expr {[row_top] + 4}] {VSTOR VSS VS IPTAT ICOMP BIAS_OK}]
@@ -499,12 +499,12 @@ proc bias_gen {} {
         {SU_3 SU_3 SU_2 SU_2} 0.42 20 1
         {X X SU_3 SU_3} 0.42 20 1
     } {
-        set x [expr {$x + 3 + [mos pfet $x $y0 $w $l $nf $nets top]}]
+        set x [expr {$x + 3 + [mos pfet $x $y0 $w $l $nf $nets]}]
     }
     for {set k 1} {$k <= 14} {incr k} {
-        set x [expr {$x + 3 + [mos pfet $x $y0 0.43 20 1 [stage K 14 $k K1 VS VS K1] top]}]
-        set x [expr {$x + 3 + [mos pfet $x $y0 0.43 20 1 [stage L 14 $k B K1 K1 B] top]}]
-        set x [expr {$x + 3 + [mos pfet $x $y0 0.86 20 2 [stage U 14 $k K1 VS VS Q] top]}]
+        set x [expr {$x + 3 + [mos pfet $x $y0 0.43 20 1 [stage K 14 $k K1 VS VS K1]]}]
+        set x [expr {$x + 3 + [mos pfet $x $y0 0.43 20 1 [stage L 14 $k B K1 K1 B]]}]
+        set x [expr {$x + 3 + [mos pfet $x $y0 0.86 20 2 [stage U 14 $k K1 VS VS Q]]}]
     }
     set right [expr {max($right, $x)}]
     set y [channel_for_pins [expr {[row_top] + 4}] {VS}]
@@ -515,13 +515,13 @@ proc bias_gen {} {
         set y0 [expr {$y + 3}]
         set x 0
         for {set k [expr {1 + 8 * $half}]} {$k <= 8 + 8 * $half} {incr k} {
-            set x [expr {$x + 3 + [mos pfet $x $y0 0.43 20 1 [stage D 16 $k] top]}]
-            set x [expr {$x + 3 + [mos pfet $x $y0 0.43 20 1 [stage R 32 [expr {2 * $k - 1}]] top]}]
-            set x [expr {$x + 3 + [mos pfet $x $y0 1.72 20 4 [stage T 16 $k] top]}]
-            set x [expr {$x + 3 + [mos pfet $x $y0 0.43 20 1 [stage R 32 [expr {2 * $k}]] top]}]
-            set x [expr {$x + 3 + [mos pfet $x $y0 0.43 20 1 [stage A 16 $k] top]}]
+            set x [expr {$x + 3 + [mos pfet $x $y0 0.43 20 1 [stage D 16 $k]]}]
+            set x [expr {$x + 3 + [mos pfet $x $y0 0.43 20 1 [stage R 32 [expr {2 * $k - 1}]]]}]
+            set x [expr {$x + 3 + [mos pfet $x $y0 1.72 20 4 [stage T 16 $k]]}]
+            set x [expr {$x + 3 + [mos pfet $x $y0 0.43 20 1 [stage R 32 [expr {2 * $k}]]]}]
+            set x [expr {$x + 3 + [mos pfet $x $y0 0.43 20 1 [stage A 16 $k]]}]
             if {$k % 2 == 0} {
-                set x [expr {$x + 3 + [mos pfet $x $y0 0.42 20 1 [stage C 8 [expr {$k / 2}]] top]}]
+                set x [expr {$x + 3 + [mos pfet $x $y0 0.42 20 1 [stage C 8 [expr {$k / 2}]]]}]
             }
         }
         set right [expr {max($right, $x)}]
@@ -550,15 +550,15 @@ proc fb_comp {} {
     foreach unit {dummy T H N T T dummy} {
         set nets [lrange [dict get $units $unit] 0 3]
         set w [lindex [dict get $units $unit] 4]
-        set x [expr {$x + 3 + [mos nfet $x $y $w 8 1 $nets top]}]
+        set x [expr {$x + 3 + [mos nfet $x $y $w 8 1 $nets]}]
     }
     set units {dummy {VSS VSS VSS VSS} A {OUT1 FB TAIL VSS} B {DIODE VREF TAIL VSS}}
     foreach unit {dummy A B B A A B B A A B dummy} {
-        set x [expr {$x + 3 + [mos nfet $x $y 1.5 20 1 [dict get $units $unit] top]}]
+        set x [expr {$x + 3 + [mos nfet $x $y 1.5 20 1 [dict get $units $unit]]}]
     }
     foreach half {1 2 2 1} {
         set nets [expr {$half == 1 ? {DIODE DIODE VSTOR VSTOR} : {OUT1 DIODE VSTOR VSTOR}}]
-        set x [expr {$x + 3 + [mos pfet $x $y 4 20 1 $nets top]}]
+        set x [expr {$x + 3 + [mos pfet $x $y 4 20 1 $nets]}]
     }
     foreach {kind nets w l} {
         nfet {VSTOR DIODE OUT1 VSS} 1 1
@@ -576,7 +576,7 @@ proc fb_comp {} {
         nfet {EN ENB VSS VSS} 0.42 0.5
         nfet {HS EN VSS VSS} 0.42 1
     } {
-        set x [expr {$x + 3 + [mos $kind $x $y $w $l 1 $nets top]}]
+        set x [expr {$x + 3 + [mos $kind $x $y $w $l 1 $nets]}]
     }
     mim $x $y 15 {ICOMP VSS}
     set x [expr {$x + 20}]
@@ -608,7 +608,6 @@ proc reg_core {} {
     set y [expr {max($y, $base + $y1 + $y2 - $y1 + 10)}]
     lassign [dict get $::extents bias_gen] x1 y1 x2 y2
     lappend places bias_gen [list [expr {-$x1}] [expr {$y - $y1}]]
-    puts "reg_core places: $places"
     foreach {cell offset} $places {
         lassign $offset dx dy
         box 0 0 0 0
