@@ -270,32 +270,3 @@ C {lab_pin.sym} 100 670 0 1 {name=l117 lab=ICOMP}
 C {lab_pin.sym} 100 730 0 1 {name=l118 lab=VSS}
 T {ICOMP decoupling, 15x15 MIM (about 0.45 pF):
 the hysteresis switch moves ICOMP by a few mV at most} 60 780 0 0 0.2 0.2 {}
-C {capa.sym} 500 700 0 0 {name=Cw1
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 500 670 0 1 {name=l119 lab=OUT1}
-C {lab_pin.sym} 500 730 0 1 {name=l120 lab=VSS}
-C {capa.sym} 650 700 0 0 {name=Cw2
-m=1
-value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 650 670 0 1 {name=l121 lab=OUT2}
-C {lab_pin.sym} 650 730 0 1 {name=l122 lab=VSS}
-C {capa.sym} 800 700 0 0 {name=Cw3
-m=1
-value=10f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 800 670 0 1 {name=l123 lab=EN}
-C {lab_pin.sym} 800 730 0 1 {name=l124 lab=VSS}
-C {capa.sym} 950 700 0 0 {name=Cw4
-m=1
-value=5f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 950 670 0 1 {name=l125 lab=VREF}
-C {lab_pin.sym} 950 730 0 1 {name=l126 lab=VSS}
-T {wire loads at 0.1 fF/um} 500 760 0 0 0.2 0.2 {}
