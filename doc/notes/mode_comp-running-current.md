@@ -22,4 +22,6 @@ The divider units are now 249.3 um instead of 209.5 um, which makes the string 5
 | slow_cold | 1.69 uA | 0.153 us | 2.282 V | 2.247 V |
 | fast_hot | 1.94 uA | 0.122 us | 2.180 V | 2.244 V |
 
-The sampled trip at fast_hot lies 64 mV under the burst trip because CT overshoots the tap there and the hysteresis holds the early decision. It is still inside the 2.0 V to 2.4 V of the trip rows. These figures are without mismatch.
+The sampled trip at fast_hot lies 64 mV under the burst trip because CT overshoots the tap there and the hysteresis holds the early decision. It is still inside the 2.0 V to 2.4 V of the trip rows. The figures in the table are without mismatch.
+
+With five mismatch samples at each corner the trip sampled 0.2 us after RUN lies between 2.159 V and 2.282 V, and BUCK rises between 0.101 us and 0.153 us after RUN at 2.5 V in.
