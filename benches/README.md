@@ -28,6 +28,6 @@ User CPU seconds of one run at tt, measured once with `make cpu` (`signoff sim .
 | `vref_block_dcstart` | 21.0 | 3 |
 | `vref_block_overshoot` | 31.4 | 3 |
 
-Taking the tt figure for every corner, CI needs about 6200 s of CPU (1.7 hours), spread over the machine's cores. `mode_step` and `powerup_peak` were also timed at slow_cold (121 s and 311 s) and fast_hot (83 s for `mode_step`). At tt no run takes more than 10 minutes; `mode_sweep` is the longest at about 7. The corner runs were not timed one by one, and slow_cold runs take longer than tt.
+Taking the tt figure for every corner, CI needs about 6200 s of CPU (1.7 hours), spread over the machine's cores. `mode_step` and `powerup_peak` were also timed at slow_cold (128 s and 311 s) and fast_hot (83 s for `mode_step`). At tt no run takes more than 10 minutes; `mode_sweep` is the longest at about 7. The corner runs were not timed one by one, and slow_cold runs take longer than tt.
 
 The review runs are not part of CI. At tt `powerup_latches` took 42 s, `valley_bb_0p5` 393 s and `burst_ends` 476 s. `switch_block_ron` was not timed.
