@@ -43,19 +43,27 @@ LATCHES = {
               ["xdut.xlogic.phid", "xdut.bias_ok"]),
 }
 
+# The tester's meter on VREF_TEST (100 Gohm in parallel with 10 pF), with TEST_EN low in use and
+# raised only for the production trim reading
+TESTER = """
+vtesten test_en 0 0
+rmeter vref_test 0 100G
+cmeter vref_test 0 10p
+"""
+
 DUT = f"""
 .include "{ROOT}/spice/external_parts.spice"
 .include "{ROOT}/spice/falbuck.spice"
-xdut vin lx1 lx2 vout vstor 0 trim3 trim2 trim1 trim0 0 vref_test falbuck
-cpad vref_test 0 1p
+xdut vin lx1 lx2 vout vstor 0 trim3 trim2 trim1 trim0 test_en vref_test falbuck
+{TESTER.strip()}
 """
 
 # The regulation core alone, loaded as in the macro: EN and BIAS_OK drive the control logic,
 # and VREF reaches the oscillator's buffer through about 30 fF of wire and gate
 CORE = f"""
 .include "{ROOT}/spice/reg_core.spice"
-xdut vstor 0 vout trim3 trim2 trim1 trim0 vref en bias_ok 0 vref_test reg_core
-cpad vref_test 0 1p
+xdut vstor 0 vout trim3 trim2 trim1 trim0 vref en bias_ok test_en vref_test reg_core
+{TESTER.strip()}
 xlogic vstor 0 en bias_ok 0 0 0 run mode on onbb ctrl_logic
 cvref vref 0 30f
 """
@@ -108,12 +116,16 @@ def trim_ties(code):
     return "\n".join(f"rtrim{index} {'vstor' if level else '0'} trim{index} 10k" for index, level in zip((3, 2, 1, 0), trim.bits(code)))
 
 
-def settled_vref(environment, name, vstor, code, temp, core=False):
-    """VREF of the idle macro (or of the core alone), output held above the upper trip, averaged after settling."""
+def settled_vref(environment, name, vstor, code, temp, core=False, test=False):
+    """VREF of the idle macro (or of the core alone), output held above the upper trip, averaged after
+    settling. With test, TEST_EN is high and VREF is read at VREF_TEST through the tester's meter."""
     if core:
         dut, vref, bias_ok = CORE + CORE_GUESS, "v(vref)", "v(bias_ok)"
     else:
         dut, vref, bias_ok = DUT + OP_GUESS + POWER_STAGE + "vinsrc vinsrc 0 0.6", "v(xdut.vref)", "v(xdut.bias_ok)"
+    if test:
+        dut = dut.replace("vtesten test_en 0 0", f"vtesten test_en 0 {vstor}")
+        vref = "v(vref_test)"
     body = "\n".join([
         dut, trim_sources(code, vstor),
         f"vstor vstor 0 {vstor}",
@@ -195,7 +207,7 @@ def production_trim(environment, core=False):
     A bench on the core alone trims the core alone: mismatch is drawn device by device in the
     order of the netlist, so the trim run must instantiate exactly what the measurement does.
     """
-    measured = settled_vref(environment, "trim", TEST_VSTOR, trim.MEASURED_CODE, TEST_TEMP, core)
+    measured = settled_vref(environment, "trim", TEST_VSTOR, trim.MEASURED_CODE, TEST_TEMP, core, test=True)
     code = trim.trim_code(measured)
     print(f"trim_vref_v = {measured:.6f}")
     print(f"trim_code = {code}")
@@ -331,25 +343,25 @@ def start_empty_bench(environment, vin=0.6, window_us=60, step_ns=STEP_NS):
         print(f"{key} = {value:.6g}")
 
 
-def burst_end_bench(environment, vin=2.1, load_a=5e-3, stop_us=500):
+def burst_end_bench(environment, vin=2.1, load_a=5e-3, stop_us=500, step_ns=STEP_NS):
     """Many burst ends at a heavy load, so EN falls at every phase of the cycle. Mid code 1000."""
+    vectors = ["v(xdut.en)", "v(xdut.phi)", "v(xdut.run)", *latch_vectors()]
     body = "\n".join([
         DUT, OP_GUESS, POWER_STAGE, trim_sources(trim.MEASURED_CODE, environment.vdd),
         f"vstor vstor 0 {environment.vdd}",
         f"vinsrc vinsrc 0 {vin}",
         precharged_output(PRECHARGE_V),
         f"iload vout 0 {load_a}",
+        sim.step_cap(["xdut.en", "xdut.run"], step_ns),
         ".control",
-        "save v(xdut.en) v(xdut.phi) v(xdut.run)",
+        f"save {' '.join(vectors)}",
         f"tran 1u {stop_us}u 0 {QUIET_STEP_NS}n",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "wrdata ends.dat v(xdut.en) v(xdut.phi) v(xdut.run)",
+        *record("ends.dat", vectors),
         ".endc",
     ])
     sim.require_operating_point(sim.run(environment, "ends", sim.deck(environment, "ends", body)), "ends")
-    names = ["time", "v(xdut.en)", "v(xdut.phi)", "v(xdut.run)"]
-    table = sim.read_table(environment.folder / "ends.dat", names)
+    table = sim.read_table(environment.folder / "ends.dat", ["time", *vectors])
+    check_latches(table, environment.vdd)
     result = waveform.burst_ends(table["time"], table["v(xdut.en)"], table["v(xdut.phi)"], table["v(xdut.run)"], environment.vdd)
     if not result["en_fall_in_on_time"]:
         raise MeasurementError(f"EN fell inside an on-time at none of {result['ends']} burst ends, so the case was not run")
@@ -582,6 +594,8 @@ def mode_step_bench(environment, low=2.10, high=2.60, precharge_v=1.56, step_us=
     """
     from . import pulses
 
+    # VIN never above VSTOR, which is 2.5 V at slow_cold
+    high = min(high, environment.vdd)
     code = production_trim(environment)
     half = environment.vdd / 2
     vectors = ["v(vout)", "v(xdut.en)", "v(xdut.phi)", "v(xdut.gb)", "v(xdut.mode)", "v(vin)", "i(vsense)", *latch_vectors()]
@@ -711,7 +725,7 @@ def main(argv=None):
         elif args.bench == "start_empty":
             start_empty_bench(environment, step_ns=args.step_ns)
         elif args.bench == "burst_ends":
-            burst_end_bench(environment)
+            burst_end_bench(environment, step_ns=args.step_ns)
         elif args.bench == "powerup_latches":
             powerup_latch_bench(environment)
         elif args.bench == "regulation":
