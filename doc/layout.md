@@ -38,4 +38,4 @@ The assembled `reg_core` (308 devices) also passes DRC and LVS against `spice/re
 
 ## Known limits
 
-The layout is a first cut and is large, about 1.0 mm2, because every net has its own track. bias_gen alone is 1.6 mm wide. The comparator's EN delay on the slow ramp grew from 21 us on the schematics to 77 us extracted at tt (see the note on the comparator delay), and slow_cold has not been run on the extracted core. Antenna rules are not checked.
+The layout is a first cut and is large, about 1.0 mm2, because every net has its own track. bias_gen alone is 1.6 mm wide. Two blocks are slower once extracted. The comparator's EN delay on the slow ramp grew from 21 us on the schematics to 77 us at tt, and the core's start-up from 1.2 ms to 3.1 ms, which misses the start-up row (see the notes on the comparator delay and on the bias start-up). Slow_cold and fast_hot have not been run on the extracted core, and antenna rules are not checked.
