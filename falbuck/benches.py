@@ -26,6 +26,10 @@ HYST_STEP_NS = 50
 # (doc/notes/bench-time-step.md).
 STEP_NS = 20
 
+# Nodes that hold the step at STEP_NS while above 0.3 V: EN, RUN, and the comparator's second
+# stage, which rises ahead of EN and whose Schmitt trigger snaps in about a nanosecond
+STEP_GATES = ["xdut.en", "xdut.run", "xdut.xcore.xcomp.out2"]
+
 # Longest time step of a switching run between bursts. A latch also flipped after a 0.78 us step
 # in a quiet stretch, at the point where EN first began to move.
 QUIET_STEP_NS = 100
@@ -231,7 +235,7 @@ def valley_bench(environment, vin, buck, step_ns=STEP_NS):
         f"vinsrc vinsrc 0 {vin}",
         precharged_output(PRECHARGE_V),
         f"iload vout 0 {LOAD_A}",
-        sim.step_cap(["xdut.en", "xdut.run"], step_ns),
+        sim.step_cap(STEP_GATES, step_ns),
         ".control",
         f"save {' '.join(vectors)}",
         f"stop when v(xdut.en) > {half}",
@@ -290,7 +294,7 @@ def mode_sweep_bench(environment, levels=(2.10, 2.60, 2.10), edge_us=2, delay_us
         f"vinsrc vinsrc 0 pwl(0 {levels[0]} 1 {levels[0]})",
         precharged_output(PRECHARGE_V),
         f"iload vout 0 {LOAD_A}",
-        sim.step_cap(["xdut.en", "xdut.run"], step_ns),
+        sim.step_cap(STEP_GATES, step_ns),
         ".control", *control, ".endc",
     ])
     sim.require_operating_point(sim.run(environment, "sweep", sim.deck(environment, "sweep", body)), "sweep")
@@ -317,7 +321,7 @@ def start_empty_bench(environment, vin=0.6, window_us=60, step_ns=STEP_NS):
         "xc vout 0 ext_cout",
         "rload vout 0 1.5k",
         ".ic v(vout)=0 v(xc.m)=0",
-        sim.step_cap(["xdut.en", "xdut.run"], step_ns),
+        sim.step_cap(STEP_GATES, step_ns),
         ".control",
         f"save {' '.join(vectors)}",
         f"stop when v(xdut.bias_ok) > {half}",
@@ -352,7 +356,7 @@ def burst_end_bench(environment, vin=2.1, load_a=5e-3, stop_us=500, step_ns=STEP
         f"vinsrc vinsrc 0 {vin}",
         precharged_output(PRECHARGE_V),
         f"iload vout 0 {load_a}",
-        sim.step_cap(["xdut.en", "xdut.run"], step_ns),
+        sim.step_cap(STEP_GATES, step_ns),
         ".control",
         f"save {' '.join(vectors)}",
         f"tran 1u {stop_us}u 0 {QUIET_STEP_NS}n",
@@ -554,7 +558,7 @@ def regulation_bench(environment, vin, window_ms=2.0, step_ns=STEP_NS):
         f"vinsrc vinsrc 0 {vin}",
         precharged_output(PRECHARGE_V),
         f"iload vout 0 {LOAD_A}",
-        sim.step_cap(["xdut.en", "xdut.run"], step_ns),
+        sim.step_cap(STEP_GATES, step_ns),
         ".control",
         f"save {' '.join(vectors)}",
         f"stop when v(xdut.en) > {half}",
@@ -606,7 +610,7 @@ def mode_step_bench(environment, low=2.10, high=2.60, precharge_v=1.56, step_us=
         precharged_output(precharge_v),
         f"iload vout 0 {LOAD_A}",
         f".ic v(xdut.mode)=0 v(xdut.xlogic.modeb)={environment.vdd}",
-        sim.step_cap(["xdut.en", "xdut.run"], step_ns),
+        sim.step_cap(STEP_GATES, step_ns),
         ".control",
         f"save {' '.join(vectors)}",
         f"stop when v(xdut.phi) > {half}",
@@ -659,7 +663,7 @@ def powerup_peak_bench(environment, vin=2.5, precharge_v=1.44, window_us=4, step
         "xc vout 0 ext_cout",
         f"iload vout 0 {LOAD_A}",
         f".ic v(vout)={precharge_v} v(xc.m)={precharge_v}",
-        sim.step_cap(["xdut.en", "xdut.run"], step_ns),
+        sim.step_cap(STEP_GATES, step_ns),
         ".control",
         f"save {' '.join(vectors)}",
         f"stop when v(xdut.bias_ok) > {half}",
