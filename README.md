@@ -100,6 +100,8 @@ Tools the project needs:
 | VSTOR | supply | 2.5 to 3.3 V | controller and drivers |
 | VSS | ground | | one ground |
 | TRIM[3:0] | in, VSTOR levels | | trim code, 1000 at reset |
+| TEST_EN | in, VSTOR level | | connects VREF to VREF_TEST for the production trim; low in use |
+| VREF_TEST | analog out | | VREF for the tester, read with a meter of at least 100 Gohm in parallel with at most 10 pF (within 1 mV); at most 10 pA into VREF while TEST_EN is low |
 
 ## External parts
 
