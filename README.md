@@ -74,6 +74,7 @@ Tools the project needs:
 | `signoff` | the project's sign-off. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the list in `signoff/pending`. |
 | xschem | netlists the leaf cells |
 | ngspice | every simulation, one thread a run |
+| Magic, netgen, KLayout | the layout of the regulation core, its DRC, LVS and extraction (through `signoff`) |
 | SKY130 (`$PDK_ROOT/sky130A`) | device models and the xschem symbols |
 | Python 3 with NumPy | trim procedure, command benches and their measurements |
 
@@ -84,10 +85,12 @@ Tools the project needs:
 | `xschem/` | leaf cells, one a file, and `xschem/logic/` with the gates of the control logic |
 | `spice/` | `reg_core` and the top level `falbuck`, hand-written above the leaf cells, and the bench models of the external parts |
 | `benches/` | plain ngspice decks, and `benches/README.md` with their CPU times |
+| `layout/` | `reg_core.tcl`, the Magic script that draws the regulation core (`make layout`) |
+| `review/` | configurations of the review runs outside CI: the time-step comparison and the crossings |
 | `falbuck/` | production trim (`trim.py`), command benches (`benches.py`), ngspice runner and waveform measurements |
 | `signoff/` | the locked limits, the sign-off configuration and the list of open items (`pending`) |
 | `doc/` | design review, trim procedure and the notes on design failures |
-| `tests/` | unit tests of the Python code |
+| `tests/` | unit tests of the Python code, the measurement errors they must catch (`tests/mutations/`) and the planted design faults (`tests/faults/`) |
 
 ## Ports
 
