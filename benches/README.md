@@ -9,7 +9,7 @@ User CPU seconds of one run at tt, measured once with `make cpu` (`signoff sim .
 | Bench | CPU (s) | Runs in CI |
 |---|---|---|
 | `iq` | 13.8 | 1 (tt, 3.3 V) |
-| `hyst` | 17.6 | 3 |
+| `hyst` | 245 | 3 |
 | `startup` | 8.3 | 3 |
 | `psrr` | 239.6 | 3 |
 | `vref` | 6.7 | 60 (20 mismatch samples at each corner) |
@@ -23,7 +23,8 @@ User CPU seconds of one run at tt, measured once with `make cpu` (`signoff sim .
 | `modecomp_block_trips` | 16.0 | 3 |
 | `vref_block_dcstart` | 21.0 | 3 |
 | `vref_block_overshoot` | 31.4 | 3 |
+| `fbcomp_block_edge` | 47.4 | 63 (20 mismatch samples at each corner) |
 
-Taking the tt figure for every corner, CI needs about 4900 s of CPU (1.4 hours), spread over the machine's cores. At tt no run takes more than 10 minutes; `mode_sweep` is the longest at about 7. The corner runs were not timed one by one, and slow_cold runs take longer than tt.
+Taking the tt figure for every corner, CI needs about 8600 s of CPU (2.4 hours), spread over the machine's cores. `hyst` and `fbcomp_block_edge` were timed later, one `signoff sim` run each under `time`. `hyst` runs with a 50 ns step and took the same time with the old comparator and the new one. At tt no run takes more than 10 minutes; `mode_sweep` is the longest at about 7. The corner runs were not timed one by one, and slow_cold runs take longer than tt.
 
 The review runs are not part of CI. At tt `powerup_latches` took 42 s, `valley_bb_0p5` 393 s and `burst_ends` 476 s. `switch_block_ron` was not timed.

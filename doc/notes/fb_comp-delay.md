@@ -13,3 +13,5 @@ While FB is above VREF, OUT1 rests only about 0.1 V above TAIL, but the PMOS sec
 We raised the tail to 3x ICOMP (30 nA) and took capacitance off OUT1: input units of 1.5/20, a mirror of 8/20 and a second-stage PMOS of 0.42/1. The same bench now gives 23.0 us at slow_cold, 26.3 us at tt and 29.5 us at fast_hot, and 31.3 us at slow_cold with ICOMP 40 % low (6 nA). The block draws 45 nA at 3.3 V, tt (`fbcomp_block_iq`).
 
 Two other cures were tried and dropped. A diode clamp from VSTOR holding OUT1 just under the second-stage threshold shortened the swing, but its level tracked that threshold poorly, and at fast_hot the two met and the comparator stuck. An NMOS second stage switching near 0.75 V also shortened the swing, but the input pair was then only just saturated at the switching point, and EN rose 3 mV (tt) to 6 mV (fast_hot) before FB reached VREF.
+
+The redesigned comparator keeps this tail and these input units. Its second stage and output differ, and its delay is covered in the note on the second stage.

@@ -24,4 +24,6 @@ The comparator was redesigned so that nothing it does after an edge can work aga
 | slow_cold | 0 | 1.05 ns | 0.66 ns | 22.1 us | -0.50 mV | +25.3 mV |
 | fast_hot | 0 | 0.80 ns | 0.55 ns | 24.7 us | -0.54 mV | +35.0 mV |
 
-`hyst` gives 30.2 mV at tt and 35.6 mV at fast_hot. The valley rows at fast_hot are listed in `signoff/pending` until their runs are recorded with the new comparator.
+`hyst` gives 30.2 mV at tt and 35.6 mV at fast_hot.
+
+With the new comparator `valley_buck` at fast_hot now sees EN rise at 859.5 us. At the benches' 100 ns step cap the run then stops on the latch check: the mode latch went to buck 40 ns before the end of the first on-time, with its set and reset inputs steady, like the flips in the note on latches that flipped inside one time step. With a 10 ns cap (`--step-ns 10`) the same bench saw no latch change, ran 27 pulses and gave a valley of 1.4918 V, a rise of 26.2 mV from pulse 5 to pulse 20, and on-times of 0.597 us to 0.609 us. `valley_bb` at fast_hot has not been run with the new comparator. The valley rows at fast_hot stay in `signoff/pending` until both pass at the step that CI uses.

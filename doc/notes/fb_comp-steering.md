@@ -11,3 +11,5 @@ With EN part way, both steering switches conduct, and VSTOR reaches OUT1 through
 ## Fix
 
 MS2 now returns MX to the diode side (DIODE) instead of to VSTOR. An overlap of the two switches then only ties OUT1 to DIODE, which sits at the balance point and cannot hold EN mid-rail. The tail current still keeps its path, so VREF sees no step. Moving MX to the diode side changes the hysteresis from n UT ln(5/3) for units 3 + 2 against 5 to n UT ln(5/3) for units 4 + 1 against 5 (EN high gives 4 exp(x) = 5 + exp(x)), so the unit count changed with it. The bench now toggles at every corner and at fast_hot with VSTOR at 2.5 V.
+
+The redesigned comparator has no steering switches. Its hysteresis is one switched current into the diode side, described in the note on the hysteresis switch.
