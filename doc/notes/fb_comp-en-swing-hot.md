@@ -14,7 +14,7 @@ The comparator was redesigned so that nothing it does after an edge can work aga
 
 - The hysteresis is one current (0.8 ICOMP) that a single switch in its source adds to the diode side while EN is high. There is no second switch that could conduct at the same time, and no switch touches OUT1.
 - OUT2 drives a Schmitt trigger whose own feedback finishes the edge of its output X, and two inverters buffer X onto EN. EN switches in about 1 ns, at every corner.
-- OUT1 sees the output edge only through the hysteresis switch. It moves by about 30 mV against the edge within a nanosecond after EN has reached the rail, and by 350 mV to 450 mV the right way over the next microsecond.
+- OUT1 sees the output edge only through the hysteresis switch. It moves by about 30 mV against the edge within a nanosecond after EN has reached the rail, and by 350 mV to 410 mV the right way over the next microsecond.
 
 `fbcomp_block_edge` loads EN with `ctrl_logic`, keeps the step at 2 ns or less wherever EN or OUT2 moves, and counts aborted EN edges on slow FB ramps. The nominal runs at tt, slow_cold and fast_hot give:
 

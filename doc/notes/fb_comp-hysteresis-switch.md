@@ -6,7 +6,7 @@ The hysteresis of the new comparator is a sink of 0.8 ICOMP (MNH) that is added 
 
 | Version | OUT1, first 2 us after EN rises | Other nodes |
 |---|---|---|
-| switch in the source, no capacitor on ICOMP | -70 mV, OUT2 thrown back from 1.12 V to 1.8 V | ICOMP +18 mV |
+| switch in the source, no capacitor on ICOMP | -64 mV, OUT2 thrown back from 1.12 V to 1.75 V | ICOMP +18 mV |
 | switch in the drain (between DIODE and MNH) | -60 mV | DIODE -11 mV |
 | steering pair, MNH to DIODE or to VSTOR | -9 mV | none over 1 mV |
 | switch in the source, 0.45 pF on ICOMP | -33 mV | ICOMP -6.7 mV, DIODE +7.3 mV |
@@ -19,4 +19,4 @@ The steering pair keeps HS within 0.1 V of one level and gave the cleanest edges
 
 ## Fix
 
-MNH keeps the tail's length (1.6/8), its switch stays in the source, and ICOMP has a 15x15 MIM capacitor (about 0.45 pF) to VSS inside `fb_comp`. The remaining kick (OUT1 -22 mV to -33 mV at the three corners) comes about a nanosecond after EN has reached the rail, and the Schmitt trigger on OUT2 keeps at least 0.5 V between OUT2 and its other threshold, so it cannot turn EN back. Within a microsecond the hysteresis current lifts OUT1 by 350 mV to 450 mV. The idle current stays at 48.4 nA at 3.3 V, tt (`fbcomp_block_iq`).
+MNH keeps the tail's length (1.6/8), its switch stays in the source, and ICOMP has a 15x15 MIM capacitor (about 0.45 pF) to VSS inside `fb_comp`. The remaining kick (OUT1 -22 mV to -33 mV at the three corners) comes about a nanosecond after EN has reached the rail, and the Schmitt trigger on OUT2 keeps at least 0.5 V between OUT2 and its other threshold, so it cannot turn EN back. Within a microsecond the hysteresis current lifts OUT1 by 350 mV to 410 mV. The idle current stays at 48.4 nA at 3.3 V, tt (`fbcomp_block_iq`).
