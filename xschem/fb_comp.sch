@@ -110,8 +110,8 @@ C {lab_pin.sym} 1320 170 0 1 {name=l45 lab=DIODE}
 C {lab_pin.sym} 1320 230 0 1 {name=l46 lab=TAIL}
 C {lab_pin.sym} 1280 200 0 0 {name=l47 lab=VREF}
 C {lab_pin.sym} 1320 200 0 1 {name=l48 lab=VSS}
-T {input units 1.5/20, five a side (150 um2) for about 1 mV sigma across the pair;
-separate instances so that each unit draws its own mismatch} 100 280 0 0 0.2 0.2 {}
+T {input units 1.5/20, five a side (150 um2); the whole comparator has about 2 mV sigma of offset.
+Separate instances, so that each unit draws its own mismatch} 100 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_g5v0d10v5.sym} 1700 -300 0 0 {name=MP1 L=20 W=8 nf=2 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
