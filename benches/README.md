@@ -9,7 +9,7 @@ User CPU seconds of one run at tt, measured once with `make cpu` (`signoff sim .
 | Bench | CPU (s) | Runs in CI |
 |---|---|---|
 | `iq` | 13.8 | 1 (tt, 3.3 V) |
-| `hyst` | 17.6 | 3 |
+| `hyst` | 245 | 3 |
 | `startup` | 8.3 | 3 |
 | `psrr` | 239.6 | 3 |
 | `vref` | 6.7 | 60 (20 mismatch samples at each corner) |
@@ -27,6 +27,7 @@ User CPU seconds of one run at tt, measured once with `make cpu` (`signoff sim .
 | `powerup_peak` | 266.2 | 3 |
 | `vref_block_dcstart` | 21.0 | 3 |
 | `vref_block_overshoot` | 31.4 | 3 |
+| `fbcomp_block_edge` | 47.4 | 63 (20 mismatch samples at each corner) |
 
 Taking the tt figure for every corner, CI needs about 6200 s of CPU (1.7 hours), spread over the machine's cores. `mode_step` and `powerup_peak` were also timed at slow_cold (128 s and 311 s) and fast_hot (83 s for `mode_step`). At tt no run takes more than 10 minutes; `mode_sweep` is the longest at about 7. The corner runs were not timed one by one, and slow_cold runs take longer than tt.
 
