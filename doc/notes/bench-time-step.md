@@ -12,7 +12,7 @@ Every switching bench also fails on a latch change that no input explains (`falb
 
 ## Comparison at tt
 
-Both valley benches were run at tt with the cap at 2, 20, 50 and 100 ns and with no cap inside the bursts (`make review-time-step`, configuration `review/time_step.toml`, one run each, on the schematic circuits of commit 5816d09, before the comparator, control logic and layout of this release). The 2 ns run is the reference. The time points saved by these runs show the cap at work: the longest step while EN or RUN was above 0.3 V was 2.11 ns in both 2 ns runs and 20.7 ns in both 20 ns runs. CPU is user seconds of the whole command, trim run included, with five runs sharing the machine.
+Both valley benches were run at tt with the cap at 2, 20, 50 and 100 ns and with no cap inside the bursts (`make review-time-step`, configuration `review/time_step.toml`, one run each, on the schematic circuits of commit 5816d09, before the new comparator, control logic and layout were merged). The 2 ns run is the reference. The time points saved by these runs show the cap at work: the longest step while EN or RUN was above 0.3 V was 2.11 ns in both 2 ns runs and 20.7 ns in both 20 ns runs. CPU is user seconds of the whole command, trim run included, with five runs sharing the machine.
 
 | Cap (ns) | `valley_bb` on-time (us) | valley (V) | rise (mV) | CPU (s) | `valley_buck` on-time (us) | valley (V) | rise (mV) | CPU (s) |
 |---|---|---|---|---|---|---|---|---|
