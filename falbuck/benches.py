@@ -26,9 +26,10 @@ HYST_STEP_NS = 50
 # (doc/notes/bench-time-step.md).
 STEP_NS = 20
 
-# Nodes that hold the step at STEP_NS while above 0.3 V: EN, RUN, and the comparator's second
-# stage, which rises ahead of EN and whose Schmitt trigger snaps in about a nanosecond
-STEP_GATES = ["xdut.en", "xdut.run", "xdut.xcore.xcomp.out2"]
+# Nodes that hold the step at STEP_NS while above 0.3 V. The comparator's second stage (OUT2) would
+# catch the approach to EN's edge too, but it sits above 0.3 V through most of the gap between
+# bursts, and a valley run with it took over 25 minutes.
+STEP_GATES = ["xdut.en", "xdut.run"]
 
 # Longest time step of a switching run between bursts. A latch also flipped after a 0.78 us step
 # in a quiet stretch, at the point where EN first began to move.

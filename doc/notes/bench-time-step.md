@@ -6,7 +6,7 @@ ngspice flipped static latches of `ctrl_logic` with their inputs steady, and on-
 
 ## What the benches do now
 
-Each switching bench (`valley_bb`, `valley_buck`, `mode_sweep`, `start_empty`, the regulation and burst-end review runs) adds a bench clock from `falbuck.sim.step_cap`. An XSPICE oscillator reads EN, RUN and the second stage of the feedback comparator (OUT2, which rises ahead of EN) and, while any of them is above 0.3 V, drives a resistor of its own with edges that force a time point at least every 20 ns (`STEP_NS` in `falbuck/benches.py`). Between bursts the step is capped at 100 ns by the transient's own limit (`QUIET_STEP_NS`). With a 1 us limit there, `mode_sweep` flipped the mode latch after a 0.78 us step at the point where EN first began to move.
+Each switching bench (`valley_bb`, `valley_buck`, `mode_sweep`, `start_empty`, the regulation and burst-end review runs) adds a bench clock from `falbuck.sim.step_cap`. An XSPICE oscillator reads EN and RUN and, while either is above 0.3 V, drives a resistor of its own with edges that force a time point at least every 20 ns (`STEP_NS` in `falbuck/benches.py`). Between bursts the step is capped at 100 ns by the transient's own limit (`QUIET_STEP_NS`). With a 1 us limit there, `mode_sweep` flipped the mode latch after a 0.78 us step at the point where EN first began to move.
 
 Every switching bench also fails on a latch change that no input explains (`falbuck.benches.check_latches`), so a flip can no longer pass as a result.
 
