@@ -10,4 +10,4 @@ The switching benches cap the time step only while EN or RUN is above 0.3 V, so 
 
 ## Fix
 
-Not made, because it belongs to the switching benches: their step cap must also cover the comparator's approach, for example while OUT2 of `fb_comp` is away from both rails, or for the last 50 us before EN rises. The comparator's own bench (`fbcomp_block_edge`) already caps the step there.
+Partly made. The switching benches now cap the step at 100 ns between bursts (`QUIET_STEP_NS`), as in the copy above. Holding the 20 ns cap also while OUT2 is above 0.3 V was tried and dropped: OUT2 stays above that level through most of the gap between bursts once the comparator has tripped, and a `valley_bb` run then passed 25 minutes. With the 100 ns cap, `valley_bb` at slow_cold still set RUN in one 7.5 ns step about 20 ns before EN rose, so a flip of this kind can still fail a run, and the run then gives no value. The comparator's own bench (`fbcomp_block_edge`) caps the step at 2 ns wherever EN or OUT2 moves.
