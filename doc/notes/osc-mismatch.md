@@ -67,6 +67,9 @@ The transient figures below come from the decks of `osc_block_ontime` and `osc_b
    | CC 10 x 10 | 332 mV | |
    | a MIM capacitor from G to RUNB, 4 x 4 or 6 x 6 | 226 to 246 mV | 321 to 603 mV |
    | a 4/8 diode-connected PMOS switched onto G by an NMOS on BST, with a 5/1 sink on NB | 133 mV | 540 mV |
+   | the same with a 2.5/1 or 1.5/1 sink | no figures | no figures |
+
+   With the 2.5/1 sink the replica held G at 1.25 V, close to its final 1.21 V, but VREFB had only reached 1.02 V 200 ns after RUN and Y never rose fully, so the bench saw no regular pulses.
 
 ## Why the start-up breaks
 
@@ -78,4 +81,4 @@ Not fixed in this cut, and `xschem/osc.sch` is unchanged. The running on-time ca
 
 ## Next step
 
-The start-up has to place G near its new level without moving VREFB through CC. One way is a replica that sets G directly: a diode-connected 0.5/8 unit fed with the string's share of current while Y is low, released when Y rises, with the CCZ precharge reduced so that the kick does not fight it. Halving the string current (eight string units) would halve MP0 and the gate load on G, and it saves 1 uA toward the comparator tail. Comparator 1 needs a tail of 0.25 to 0.5 uA from the mirror line, which fits the budget at fast_hot only with that saving or with its tail switched off outside the on-time.
+The present kick gives the short mirror two things at once: G lands just below its final level within 10 ns, and VREFB is lifted by charge rather than through MP0. A start-up for the 0.5/8 mirror needs both. Holding G with a switched replica does the first but not the second (attempt 6), so it has to be combined with a charge kick on VREFB that does not pass through CC. Halving the string current (eight string units) would halve MP0 and the gate load on G, and it saves 1 uA toward the comparator tail. Comparator 1 needs a tail of 0.25 to 0.5 uA from the mirror line, which fits the budget at fast_hot only with that saving or with its tail switched off outside the on-time.
