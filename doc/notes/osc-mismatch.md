@@ -77,7 +77,7 @@ In the present cell G settles at 1.74 V at tt, and the charge stored on CCZ take
 
 ## Result
 
-Not fixed in this cut, and `xschem/osc.sch` is unchanged. The running on-time can be held to about 1.6 % sigma (attempt 4), but only with a mirror line whose start-up has not been made to work.
+Not fixed in this cut, and the cell is unchanged. The running on-time can be held to about 1.6 % sigma (attempt 4), but only with a mirror line whose start-up has not been made to work.
 
 ## Next step
 
