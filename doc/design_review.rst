@@ -104,6 +104,86 @@ Cases from the second reading
      - ``psrr`` applies the ripple for 1.6 ms (five time constants at slow_cold) from a settled start and takes the peak over the whole run.
      - Row ``vref_ripple``: 0.43, 0.39 and 0.48 mV at tt, slow_cold and fast_hot (VSTOR 2.9 V).
 
+Findings on the first design
+----------------------------
+
+The first design was reviewed against the plan, and the plan was then read once more with the fixes. Row results in this table are from the sign-off run {RUN}.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 28 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covering run and result
+   * - 10
+     - At fast_hot the two hysteresis steering switches of ``fb_comp`` conducted together in the middle of EN's rising edge, which is negative feedback. EN stalled near 1.6 V, RUN was set from that level, and both valley rows gave no value.
+     - serious
+     - ``fb_comp`` redrawn: one hysteresis current switched in at the diode side by a single switch, so nothing can overlap, and OUT2 drives a Schmitt trigger whose own feedback finishes each edge, buffered onto EN by two inverters (``doc/notes/fb_comp-en-swing-hot.md``, ``fb_comp-output-stage.md``, ``fb_comp-hysteresis-switch.md``).
+     - Own rows on ``fbcomp_block_edge`` (EN loaded by ``ctrl_logic``, step at most 2 ns where EN or OUT2 moves) at every corner: {EDGE}. Valley rows at fast_hot: {VFH}.
+   * - 11
+     - ngspice flipped latches with steady inputs at steps of tens of nanoseconds, and on-times came out 8 % short.
+     - serious
+     - The switching benches cap the step at 20 ns while EN or RUN is high and at 100 ns between bursts, and fail on any latch change that no input explains (``doc/notes/bench-time-step.md``).
+     - ``make review-time-step`` at tt: at 20 ns every on-time within 0.04 % of a 2 ns run and the valleys equal to 0.1 mV; at 50 ns one buck on-time 6.8 % short; at 100 ns and uncapped, latch flips. Unit tests of the latch check. The check still stops some runs with flips at small steps (below).
+   * - 12
+     - The limit latch was cleared by the same PHI edge that ends ON, so ON could rise again for a nanosecond after a current-limited on-time.
+     - serious
+     - The limit latch is cleared by PHID, PHI with its fall delayed by 29 to 64 ns, and ON is gated by a copy of PHI from the same inverter (``doc/notes/ctrl_logic-limit-clear-race.md``).
+     - Row ``logic_sequence`` (now 30 checks, with a slow PHI fall and a burst end racing BUCK): {SEQ}. Review run ``burst_ends``: {BURST}.
+   * - 13, 22
+     - The buck PMOS n-well floated during the on-time, up to 1.1 V below its source, and a PMOS tie driven by the same gate conducts too late and never at 0.6 V in. The schematic had no well diode.
+     - serious
+     - A transmission-gate tie to VINP whose NMOS half is driven by GTW, one driver stage ahead of the PMOS gate; the well rests at VSTOR between on-times; the well-to-substrate diode is in the schematic (``doc/notes/power_switches-well-tie.md``).
+     - Row ``buck_well_tie`` (``switch_block_well``, worst well voltage below VINP or LX1 over pulses at 0.5, 0.6, 1.2 and 2.5 V in): {WELL}.
+   * - 14, 25
+     - The first on-time after power-up, or after the input crossed 2.2 V between bursts, ran whole in the stale mode (148.7 mA at 2.5 V in), the mode latch sampled ``mode_comp`` exactly at its validity deadline, and the mode kept at a burst end rested on a 0.5 ns race.
+     - moderate
+     - The mode latch is buck while BIAS_OK is low, copies BUCK from RUND (RUN delayed by 0.16 to 0.25 us) until the end of the first on-time and then in off-times after PHID, and ``mode_comp`` was made faster and leaner (``doc/notes/ctrl_logic-mode-latch-gap.md``, ``mode_comp-running-current.md``). Note that the decision is taken at about 0.2 us rather than the plan's 0.3 us.
+     - Rows ``first_pulse_after_mode_step`` and ``first_pulse_after_powerup``: {PEAK}. Rows ``mode_decision_time`` and ``mode_comp_running_current``: {MODEC}.
+   * - 15
+     - ``iq``, ``hyst`` and ``psrr`` were taken before trim, and ``hyst`` and ``psrr`` left BIAS_OK unloaded.
+     - serious
+     - All three are command benches that run the production trim first, with BIAS_OK loaded by ``ctrl_logic``. The trim now reads VREF_TEST through the tester's meter model.
+     - {TRIMMED}
+   * - 16
+     - Rows shown met failed under mismatch: the limit and on-time rows ran without samples.
+     - serious
+     - 20 mismatch samples at every corner on both current limits, both on-time rows, both mode trips and the comparator offset (short decks ``osc_block_ontime`` and ``ilim_block_limit``).
+     - {MISMATCH}
+   * - 17
+     - Unit tests let a doubled share, a doubled pulse count and a dropped last on-time through, and ``read_table`` and ``result_line`` had no tests.
+     - moderate
+     - Tests with known answers for each, tests of ``read_table`` and ``result_line``, and ``unittest.main()`` at the end of every file. Four patches in ``tests/mutations/`` plant a doubled share, a doubled pulse count, a dropped last on-time and swapped PHI edges in a copy.
+     - ``tests/test_mutations.py`` applies each patch to a copy and runs the other unit tests: each of the four patches makes them fail.
+   * - 18
+     - Comparator delay on the 0.08 mV/us ramp was 37.1 us at slow_cold against 35 us, and no row held it.
+     - moderate
+     - Row ``comparator_delay`` on ``fbcomp_block_edge``.
+     - {DELAY}
+   * - 19
+     - The core carried no estimated wire loads, and FB would pick up coupling from EN, ENB and OUT2 after layout.
+     - moderate
+     - The core is drawn (``layout/reg_core.tcl``) with FB and VREF between VSS shields and EN above the last shield, and every bench simulates the extracted netlists of its four cells.
+     - {EXTRACTED}
+   * - 20
+     - No run showed regulation at fast_hot, and the review runs at 0.5 V and 1.2 V in were made at tt only.
+     - moderate
+     - Make targets ``review-corners`` and ``review-regulation``.
+     - {CORNERS}
+   * - 21, 24
+     - No port let production measure VREF, and a test switch's leakage was outside the VREF budget.
+     - serious
+     - VREF_TEST behind two series switches with a grounded shunt between them, enabled by TEST_EN; meter load 100 Gohm in parallel with 10 pF (``doc/notes/vref-test-shunt-leakage.md``).
+     - Rows ``vref_test_reading``, ``vref_test_leakage`` and ``vref_test_shift`` (``vref_block_test``): {VTEST}.
+   * - 23
+     - A 2 ns step everywhere would break the 10-minute limit.
+     - serious
+     - The cheapest cap that agrees with 2 ns (20 ns, see 11), and short decks for the mismatch rows.
+     - {CPU}
+
 Failures found in design
 ------------------------
 

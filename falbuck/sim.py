@@ -68,7 +68,7 @@ def deck(environment, title, body, temp=None):
     return "\n".join(lines + [body.strip(), ".end", ""])
 
 
-def run(environment, name, text, minutes=25):
+def run(environment, name, text, minutes=40):
     """Run one deck in the bench's folder; return its log. Raises SimulationError on any failure."""
     folder = environment.folder
     path = folder / f"{name}.sp"
