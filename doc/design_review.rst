@@ -122,7 +122,7 @@ The first design was reviewed against the plan, and the plan was then read once 
      - At fast_hot the two hysteresis steering switches of ``fb_comp`` conducted together in the middle of EN's rising edge, which is negative feedback. EN stalled near 1.6 V, RUN was set from that level, and both valley rows gave no value.
      - serious
      - ``fb_comp`` redrawn: one hysteresis current switched in at the diode side by a single switch, so nothing can overlap, and OUT2 drives a Schmitt trigger whose own feedback finishes each edge, buffered onto EN by two inverters (``doc/notes/fb_comp-en-swing-hot.md``, ``fb_comp-output-stage.md``, ``fb_comp-hysteresis-switch.md``).
-     - Own rows on ``fbcomp_block_edge`` (EN loaded by ``ctrl_logic``, step at most 2 ns where EN or OUT2 moves) at every corner: {EDGE}. Valley rows at fast_hot: {VFH}.
+     - Own rows on ``fbcomp_block_edge`` (EN loaded by ``ctrl_logic``, step at most 2 ns where EN or OUT2 moves) at every corner: no aborted edge, EN rise 0.87, 1.06 and 0.82 ns and fall 0.57, 0.64 and 0.55 ns at tt, slow_cold and fast_hot on the schematic (runs of the comparator's design, before the core was extracted); offset over 20 samples at each corner within -6.36 to +6.03 mV at three sigma. Valley rows at fast_hot: ``valley_buckboost`` 1.4902 V and ``valley_buck`` 1.4912 V at fast_hot, met. At tt and slow_cold both valley runs now stop on latch flips (finding 11).
    * - 11
      - ngspice flipped latches with steady inputs at steps of tens of nanoseconds, and on-times came out 8 % short.
      - serious
@@ -132,12 +132,12 @@ The first design was reviewed against the plan, and the plan was then read once 
      - The limit latch was cleared by the same PHI edge that ends ON, so ON could rise again for a nanosecond after a current-limited on-time.
      - serious
      - The limit latch is cleared by PHID, PHI with its fall delayed by 29 to 64 ns, and ON is gated by a copy of PHI from the same inverter (``doc/notes/ctrl_logic-limit-clear-race.md``).
-     - Row ``logic_sequence`` (now 30 checks, with a slow PHI fall and a burst end racing BUCK): {SEQ}. Review run ``burst_ends``: {BURST}.
+     - Row ``logic_sequence`` (now 30 checks, with a slow PHI fall and a burst end racing BUCK): 0 errors at every corner. Review run ``burst_ends``: {BURST}.
    * - 13, 22
      - The buck PMOS n-well floated during the on-time, up to 1.1 V below its source, and a PMOS tie driven by the same gate conducts too late and never at 0.6 V in. The schematic had no well diode.
      - serious
      - A transmission-gate tie to VINP whose NMOS half is driven by GTW, one driver stage ahead of the PMOS gate; the well rests at VSTOR between on-times; the well-to-substrate diode is in the schematic (``doc/notes/power_switches-well-tie.md``).
-     - Row ``buck_well_tie`` (``switch_block_well``, worst well voltage below VINP or LX1 over pulses at 0.5, 0.6, 1.2 and 2.5 V in): {WELL}.
+     - Row ``buck_well_tie`` (``switch_block_well``, worst well voltage below VINP or LX1 over pulses at 0.5, 0.6, 1.2 and 2.5 V in): 0.106, 0.148 and 0.077 V at tt, slow_cold and fast_hot, met.
    * - 14, 25
      - The first on-time after power-up, or after the input crossed 2.2 V between bursts, ran whole in the stale mode (148.7 mA at 2.5 V in), the mode latch sampled ``mode_comp`` exactly at its validity deadline, and the mode kept at a burst end rested on a 0.5 ns race.
      - moderate
@@ -147,12 +147,12 @@ The first design was reviewed against the plan, and the plan was then read once 
      - ``iq``, ``hyst`` and ``psrr`` were taken before trim, and ``hyst`` and ``psrr`` left BIAS_OK unloaded.
      - serious
      - All three are command benches that run the production trim first, with BIAS_OK loaded by ``ctrl_logic``. The trim now reads VREF_TEST through the tester's meter model.
-     - {TRIMMED}
+     - On the extracted core: ``iq`` 85.2 nA at tt and 3.3 V, met; ``hyst`` 33.1, 30.3 and 37.0 mV at tt, slow_cold and fast_hot, met; ``psrr`` 6.34, 4.36 and 7.25 mV, missed at tt and fast_hot (open in ``signoff/pending``).
    * - 16
      - Rows shown met failed under mismatch: the limit and on-time rows ran without samples.
      - serious
      - 20 mismatch samples at every corner on both current limits, both on-time rows, both mode trips and the comparator offset (short decks ``osc_block_ontime`` and ``ilim_block_limit``).
-     - {MISMATCH}
+     - On-time 0.567 to 0.765 us at tt (sigma 8.2 %) and current limit 67.6 to 254.3 mA in buck-boost: both rows missed at every corner, open in ``signoff/pending`` with six recorded attempts on the oscillator (``doc/notes/osc-mismatch.md``) and one on the limit (``doc/notes/ilim-mismatch.md``). Comparator offset met at three sigma (see 10).
    * - 17
      - Unit tests let a doubled share, a doubled pulse count and a dropped last on-time through, and ``read_table`` and ``result_line`` had no tests.
      - moderate
@@ -162,12 +162,12 @@ The first design was reviewed against the plan, and the plan was then read once 
      - Comparator delay on the 0.08 mV/us ramp was 37.1 us at slow_cold against 35 us, and no row held it.
      - moderate
      - Row ``comparator_delay`` on ``fbcomp_block_edge``.
-     - {DELAY}
+     - On the schematic 23.3, 22.1 and 24.7 us, met. With the core extracted ``hyst`` gives 77.4, 80.7 and 71.6 us at tt, slow_cold and fast_hot: missed, because the drawn comparator's high-impedance nodes carry the wiring (``doc/notes/fb_comp-layout-delay.md``).
    * - 19
      - The core carried no estimated wire loads, and FB would pick up coupling from EN, ENB and OUT2 after layout.
      - moderate
      - The core is drawn (``layout/reg_core.tcl``) with FB and VREF between VSS shields and EN above the last shield, and every bench simulates the extracted netlists of its four cells.
-     - {EXTRACTED}
+     - ``signoff run signoff/reg_core.toml``: SIGNOFF PASS, zero DRC errors and an LVS match for all four cells, and the planted divider-tap fault fails LVS. On the extracted core ``hysteresis`` is met (30.3 to 37.0 mV), but ``startup``, ``vref_ripple`` and the comparator delay are missed (open in ``signoff/pending``).
    * - 20
      - No run showed regulation at fast_hot, and the review runs at 0.5 V and 1.2 V in were made at tt only.
      - moderate
@@ -177,7 +177,7 @@ The first design was reviewed against the plan, and the plan was then read once 
      - No port let production measure VREF, and a test switch's leakage was outside the VREF budget.
      - serious
      - VREF_TEST behind two series switches with a grounded shunt between them, enabled by TEST_EN; meter load 100 Gohm in parallel with 10 pF (``doc/notes/vref-test-shunt-leakage.md``).
-     - Rows ``vref_test_reading``, ``vref_test_leakage`` and ``vref_test_shift`` (``vref_block_test``): {VTEST}.
+     - Rows ``vref_test_reading``, ``vref_test_leakage`` and ``vref_test_shift`` (``vref_block_test``): reading error 0.46, 0.58 and 0.37 mV, leakage 0.50, 0.10 and 0.83 pA and shift 0.020, 0.004 and 0.029 mV at tt, slow_cold and fast_hot (core extracted), met.
    * - 23
      - A 2 ns step everywhere would break the 10-minute limit.
      - serious

@@ -1,6 +1,6 @@
 # falbuck
 
-falbuck is a PFM buck-boost regulator macro for SKY130. It holds a 1.5 V rail for the digital core of a body-worn sensor chip at up to 1 mA, from a harvester or cell at 0.5 V to 3.0 V. The controller runs from a 2.5 V to 3.3 V storage rail (VSTOR), draws about 80 nA when the regulator rests (81.5 nA at 3.3 V in the sign-off run below), and uses the kit's 5 V devices (g5v0d10v5) throughout. The inductor, output capacitor and Schottky diodes are outside the macro.
+falbuck is a PFM buck-boost regulator macro for SKY130. It holds a 1.5 V rail for the digital core of a body-worn sensor chip at up to 1 mA, from a harvester or cell at 0.5 V to 3.0 V. The controller runs from a 2.5 V to 3.3 V storage rail (VSTOR), draws about 85 nA when the regulator rests (85.2 nA at 3.3 V in the sign-off run below), and uses the kit's 5 V devices (g5v0d10v5) throughout. The inductor, output capacitor and Schottky diodes are outside the macro.
 
 The output is valley-regulated. When the divided output falls to VREF, the feedback comparator raises EN, the control logic sets RUN, and an enable-gated oscillator starts at once with an on-time. Below 2.2 V in, the buck transmission gate and the boost switch conduct together, and the inductor resets through both diodes in the off-time, so it resets at any input. Above 2.2 V in only the buck switch pulses. The burst ends at the first on-time that finishes with EN low. The on-time is the charge time of a gate-oxide capacitor from a current VREF/R up to a tap of the same resistor, so it depends only on R and C.
 
@@ -26,37 +26,26 @@ The output is valley-regulated. When the divided output falls to VREF, the feedb
 
 ## Results
 
-The figures below are from the sign-off run in CI on commit 7b2f298 (2026-12-22), on the schematic netlists with no layout extracted. Its verdict was SIGNOFF OPEN: every row that failed is on the list in `signoff/pending`. "Worst" is the worst value over the corners and mismatch samples the row runs.
+The figures below are from one run of `signoff run signoff/falbuck.toml` on commit {COMMIT} (2026-12-22), with `bias_gen`, `vref`, `fb_divider` and `fb_comp` simulated as extracted from the drawn core and every other block from its schematic. CI runs the same command on a clean clone, and its verdict is the record; every row that failed in this run is on the list in `signoff/pending`. "Worst" is the worst value over the corners and mismatch samples the row runs. `signoff run signoff/reg_core.toml` gave SIGNOFF PASS: zero DRC errors and an LVS match for the four drawn cells.
 
 | Row | Limit | Worst | At | Status |
 |---|---|---|---|---|
-| `iq_standby` | at most 250 nA | 81.5 nA | tt, 3.3 V | met (stretch 120 nA met) |
-| `vref_trimmed` | 1.182 to 1.218 V | 1.1912 V | slow_cold, 60 samples from 1.1912 to 1.2028 V | met |
-| `vref_ripple` | at most 5 mV | 0.48 mV | fast_hot | met |
-| `startup` | at most 2 ms | 1.31 ms | fast_hot | met |
-| `function_tt` | 1.44 to 1.56 V | 1.4951 V | tt, three bursts at 2.10, 2.60 and 2.10 V in | met |
-| `valley_buckboost` | 1.44 to 1.56 V | 1.4928 V | slow_cold | open: no value at fast_hot |
-| `valley_buck` | 1.44 to 1.56 V | 1.4937 V | slow_cold | open: no value at fast_hot |
-| `hysteresis` | 20 to 40 mV | 25.1 mV | slow_cold | met |
+| `iq_standby` | at most 250 nA | 85.2 nA | tt, 3.3 V, extracted core | met (stretch 120 nA met) |
+| `vref_trimmed` | 1.182 to 1.218 V | 1.1868 V | fast_hot, 58 of 60 samples from 1.1868 to 1.2156 V | open: 2 samples gave no value |
+| `vref_ripple` | at most 5 mV | 7.25 mV | fast_hot, extracted core | open: missed at tt and fast_hot |
+| `startup` | at most 2 ms | 3.11 ms | tt, extracted core | open: missed at every corner |
+| `function_tt` | 1.44 to 1.56 V | no value | tt | open: the run passed its time limit |
+| `valley_buckboost` | 1.44 to 1.56 V | 1.4902 V | fast_hot | open: latch flips in the simulator at tt and slow_cold |
+| `valley_buck` | 1.44 to 1.56 V | 1.4912 V | fast_hot | open: as `valley_buckboost` |
+| `hysteresis` | 20 to 40 mV | 30.3 to 37.0 mV | extracted core, every corner | met |
 | `eff_buck`, `eff_buckboost`, `model_agreement` | | | | open: the cycle model is not built |
 | `logic_bench`, `logic_reset`, `flow_*` | | | | open: the configuration register is not built |
 
 The project's own rows:
 
-| Row | Limit | Worst | At | Status |
-|---|---|---|---|---|
-| `output_charge_buckboost`, `output_charge_buck` | rise from pulse 5 to 20 at least 0 | 1.47 mV, 25.3 mV | tt | open: no value at fast_hot |
-| `start_from_empty` | VOUT rise at least 20 mV | 33.0 mV | slow_cold | met |
-| `logic_sequence` | 0 errors | 0 | every corner | met |
-| `on_time`, `first_on_time` | 0.57 to 0.73 us | 0.597 us, 0.707 us | fast_hot, slow_cold | met |
-| `off_time` | at least 1.1 us | 1.207 us | fast_hot | met |
-| `current_limit_buckboost`, `current_limit_buck` | 112.5 to 187.5 mA | 141.2 mA, 165.3 mA | slow_cold, fast_hot | met |
-| `mode_trip_rising`, `mode_trip_falling` | 2.0 to 2.4 V | 2.280 V, 2.163 V | slow_cold, fast_hot | met |
-| `start_from_zero_state` | at most 150 ms | 105 ms | slow_cold | met |
-| `startup_overshoot`, `startup_overshoot_1ms`, `startup_overshoot_5ms`, `start_from_zero_state_overshoot` | at most 12 mV | 0.001, 0, 5.8, 0.0003 mV | | met |
-| `startup_run_hold` | RUN at most 0.5 V | 0.485 V | slow_cold | met |
+{OWN}
 
-At fast_hot the feedback comparator's output EN never reaches half of VSTOR once the first pulse has started, so the valley benches find no burst. The output stays inside its limits there (1.488 V in buck-boost, at least 1.491 V in buck), but EN is not a clean logic level (`doc/notes/fb_comp-en-swing-hot.md`). The design review runs and their results are in `doc/design_review.rst`, and the CPU time of each bench in `benches/README.md`.
+The design review, with a line for each finding and its covering run, is in `doc/design_review.rst`, the CPU time of each bench in `benches/README.md`, and the time-step study behind the switching benches in `doc/notes/bench-time-step.md`.
 
 ## Getting started
 

@@ -27,3 +27,6 @@ At 20 ns every on-time lies within 0.04 % of the 2 ns run, the valleys agree to 
 ## Flips that remain
 
 A cap does not remove every flip. In `mode_sweep` at tt the limit latch was set in one step of about 1.2 ns, with ILIM and LSETB steady at both ends of the step, while the inductor current stood at 148 mA and the limit comparator's second stage (TBB) was crossing half the supply. That set is a true current-limit trip that the solver took in one step, so the latch check counts TBB and TBK past half as a cause for the limit latch. A flip of the mode latch at 33 mA in a `start_empty` run at fast_hot, with a 0 V source added in series with the inductor to sense its current, has no such cause and still fails that run.
+
+With the new comparator and the core extracted, the flips moved to the moment the comparator's Schmitt trigger snaps, a few tens of nanoseconds before EN crosses half: `valley_bb` and `valley_buck` at tt and slow_cold stop there, in steps of 7 to 30 ns taken with EN still low. Two wider caps were tried. Holding 20 ns while OUT2 of `fb_comp` was above 0.3 V kept the cap on through most of each gap and a `valley_bb` run passed 25 minutes. Holding it while OUT2 was above 1.5 V was tried on `valley_bb` at tt and slow_cold. Those runs were stopped unfinished after 1,090 s of CPU each, well past the 450 s or so at which the same runs without it had stopped on the flip, so whether they would have passed is not known. Neither cap is in the benches.
+
