@@ -107,7 +107,7 @@ Cases from the second reading
 Findings on the first design
 ----------------------------
 
-The first design was reviewed against the plan, and the plan was then read once more with the fixes. Row results in this table are from the sign-off run {RUN}.
+The first design was reviewed against the plan, and the plan was then read once more with the fixes. Row results in this table are from the sign-off run ``signoff run signoff/falbuck.toml`` on commit fea0d64 (2026-12-22), with the four core cells extracted from the layout; figures marked schematic come from block runs made while each block was designed.
 
 .. list-table::
    :header-rows: 1
@@ -132,7 +132,7 @@ The first design was reviewed against the plan, and the plan was then read once 
      - The limit latch was cleared by the same PHI edge that ends ON, so ON could rise again for a nanosecond after a current-limited on-time.
      - serious
      - The limit latch is cleared by PHID, PHI with its fall delayed by 29 to 64 ns, and ON is gated by a copy of PHI from the same inverter (``doc/notes/ctrl_logic-limit-clear-race.md``).
-     - Row ``logic_sequence`` (now 30 checks, with a slow PHI fall and a burst end racing BUCK): 0 errors at every corner. Review run ``burst_ends``: {BURST}.
+     - Row ``logic_sequence`` (now 30 checks, with a slow PHI fall and a burst end racing BUCK): 0 errors at every corner. Review run ``burst_ends``: not rerun on the final circuits. The earlier run failed on an on-time of 0.81 of the median at 60 to 150 ns steps, when ``burst_ends`` capped no step; a copy of its deck with a 100 ns cap on the repaired logic (schematic core) passed, with two burst ends, one of them with EN falling inside an on-time, the shortest on-time 0.944 of the median, one limit trip and no ON pulse after PHI fell. ``burst_ends`` now caps the step as the other switching benches do.
    * - 13, 22
      - The buck PMOS n-well floated during the on-time, up to 1.1 V below its source, and a PMOS tie driven by the same gate conducts too late and never at 0.6 V in. The schematic had no well diode.
      - serious
@@ -142,7 +142,7 @@ The first design was reviewed against the plan, and the plan was then read once 
      - The first on-time after power-up, or after the input crossed 2.2 V between bursts, ran whole in the stale mode (148.7 mA at 2.5 V in), the mode latch sampled ``mode_comp`` exactly at its validity deadline, and the mode kept at a burst end rested on a 0.5 ns race.
      - moderate
      - The mode latch is buck while BIAS_OK is low, copies BUCK from RUND (RUN delayed by 0.16 to 0.25 us) until the end of the first on-time and then in off-times after PHID, and ``mode_comp`` was made faster and leaner (``doc/notes/ctrl_logic-mode-latch-gap.md``, ``mode_comp-running-current.md``). Note that the decision is taken at about 0.2 us rather than the plan's 0.3 us.
-     - Rows ``first_pulse_after_mode_step`` and ``first_pulse_after_powerup``: {PEAK}. Rows ``mode_decision_time`` and ``mode_comp_running_current``: {MODEC}.
+     - Rows ``first_pulse_after_mode_step`` and ``first_pulse_after_powerup``: ``mode_step`` 80.8 mA at tt on the extracted core, met; at slow_cold and fast_hot the run stops on a RUN latch flip (open). On the schematic core 80.6, 89.4 and 73.7 mA, and ``powerup_peak`` 55.3, 56.3 and 57.5 mA at tt, slow_cold and fast_hot; on the extracted core BIAS_OK never rises at slow_cold (open, see ``startup``). Rows ``mode_decision_time`` and ``mode_comp_running_current``: decision 0.101 to 0.154 us over 20 samples at each corner, running current 1.69 to 1.94 uA, rising trip 2.160 to 2.295 V and falling trip 2.140 to 2.183 V over the same 60 samples, all met.
    * - 15
      - ``iq``, ``hyst`` and ``psrr`` were taken before trim, and ``hyst`` and ``psrr`` left BIAS_OK unloaded.
      - serious
@@ -172,7 +172,7 @@ The first design was reviewed against the plan, and the plan was then read once 
      - No run showed regulation at fast_hot, and the review runs at 0.5 V and 1.2 V in were made at tt only.
      - moderate
      - Make targets ``review-corners`` and ``review-regulation``.
-     - {CORNERS}
+     - On the final circuits ``valley_bb_0p5`` at slow_cold and fast_hot and ``valley_bb_1p2`` at slow_cold each stopped on a latch flip (RUN at 880.064 and 870.317 us, STARTED at 880.733 us), so they give no value; the 2 ms ``regulation_buck`` run at fast_hot had used 2,900 s of CPU without finishing when this table was written, and ``regulation_bb`` was not run on the final circuits. Finding 20 stays open
    * - 21, 24
      - No port let production measure VREF, and a test switch's leakage was outside the VREF budget.
      - serious
@@ -182,7 +182,7 @@ The first design was reviewed against the plan, and the plan was then read once 
      - A 2 ns step everywhere would break the 10-minute limit.
      - serious
      - The cheapest cap that agrees with 2 ns (20 ns, see 11), and short decks for the mismatch rows.
-     - {CPU}
+     - Not met with the core extracted: valley runs used more than 600 s of CPU each (seen with ps during the run), ``mode_sweep``, ``start_empty`` and ``powerup_peak`` ran past 25 minutes of wall time on a shared machine, and ``fbcomp_block_edge`` takes about 110 s a run over 63 runs. Open (``ci_time`` in ``signoff/pending``)
 
 Failures found in design
 ------------------------
