@@ -1,10 +1,10 @@
 # Benches
 
-Plain ngspice decks live here. The command benches (`vref`, `valley_bb`, `valley_buck`, `mode_sweep`, `start_empty` and the review runs) are in `falbuck/benches.py`, and `signoff/falbuck.toml` lists both kinds with their rows. Every run uses trtol 3 (see `doc/notes/ctrl_logic-latch-time-step.md`).
+Plain ngspice decks live here. The command benches (`iq`, `hyst`, `psrr`, `startup`, `vref`, `valley_bb`, `valley_buck`, `mode_sweep`, `start_empty`, `mode_step`, `powerup_peak` and the review runs) are in `falbuck/benches.py`, and `signoff/falbuck.toml` lists both kinds with their rows. The switching benches cap their own time step and fail on a latch change that no input explains (`doc/notes/bench-time-step.md`). The configurations in `review/` hold the runs made outside CI.
 
 ## CPU time
 
-User CPU seconds of one run at tt, measured once with `make cpu` (`signoff sim ... --corner tt --samples 0 -j 1` under `/usr/bin/time`) on 2026-12-22, on this machine with other runs sharing its cores. The command benches include their production trim run.
+The table gives user CPU seconds of one run at tt on the schematic netlists, before the core was extracted, measured once with `make cpu` (`signoff sim ... --corner tt --samples 0 -j 1` under `/usr/bin/time`) on 2026-12-22, on this machine with other runs sharing its cores. The command benches include their production trim run.
 
 | Bench | CPU (s) | Runs in CI |
 |---|---|---|
@@ -29,6 +29,8 @@ User CPU seconds of one run at tt, measured once with `make cpu` (`signoff sim .
 | `vref_block_overshoot` | 31.4 | 3 |
 | `fbcomp_block_edge` | 47.4 | 63 (20 mismatch samples at each corner) |
 
-Taking the tt figure for every corner, CI needs about 6200 s of CPU (1.7 hours), spread over the machine's cores. `mode_step` and `powerup_peak` were also timed at slow_cold (128 s and 311 s) and fast_hot (83 s for `mode_step`). At tt no run takes more than 10 minutes; `mode_sweep` is the longest at about 7. The corner runs were not timed one by one, and slow_cold runs take longer than tt.
+Taking the tt figure for every corner, CI would need about 8600 s of CPU on the schematics. The rows `on_time`, `first_on_time` and the current limits now run on the short decks `osc_block_ontime` (about 10 s) and `ilim_block_limit` (about 18 s), 63 runs each.
+
+With the core extracted, every bench that simulates it is slower, and CI no longer fits 30 minutes on 8 cores. In the sign-off run on commit fea0d64 (6 cores, with two other designers' runs on the machine) `iq` took 19 s, `hyst` about 450 s, the valley runs more than 600 s each, and `fbcomp_block_edge` about 110 s a run. `mode_sweep` and `start_empty` at tt passed 25 minutes of wall time, and `powerup_peak` used more than 1,400 s of CPU. These figures were read with `ps` during the run, not with `make cpu`. The list in `signoff/pending` carries this as `ci_time`.
 
 The review runs are not part of CI. At tt `powerup_latches` took 42 s, `valley_bb_0p5` 393 s and `burst_ends` 476 s. `switch_block_ron` was not timed.
