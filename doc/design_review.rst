@@ -172,7 +172,7 @@ The first design was reviewed against the plan, and the plan was then read once 
      - No run showed regulation at fast_hot, and the review runs at 0.5 V and 1.2 V in were made at tt only.
      - moderate
      - Make targets ``review-corners`` and ``review-regulation``.
-     - On the final circuits ``valley_bb_0p5`` at slow_cold and fast_hot and ``valley_bb_1p2`` at slow_cold each stopped on a latch flip (RUN at 880.064 and 870.317 us, STARTED at 880.733 us), so they give no value; the 2 ms ``regulation_buck`` run at fast_hot had used 2,900 s of CPU without finishing when this table was written, and ``regulation_bb`` was not run on the final circuits. Finding 20 stays open
+     - On the final circuits ``valley_bb_0p5`` at slow_cold and fast_hot and ``valley_bb_1p2`` at slow_cold each stopped on a latch flip (RUN at 880.064 and 870.317 us, STARTED at 880.733 us), so they give no value; the 2 ms ``regulation_buck`` run at fast_hot (2.5 V in, 1 mA) ran three bursts with valleys of 1.4912 to 1.4913 V, VOUT at most 1.570 V and no boost pulse, but its latch check found the STARTED latch flipped at 1803.8 and 2653.8 us, so it does not count as a result; ``regulation_bb`` was not run on the final circuits. Finding 20 stays open
    * - 21, 24
      - No port let production measure VREF, and a test switch's leakage was outside the VREF budget.
      - serious
