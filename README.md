@@ -46,11 +46,11 @@ The project's own rows:
 | Row | Limit | Worst | Status |
 |---|---|---|---|
 | `output_charge_buckboost`, `output_charge_buck` | at least 0 mV | 1.65 mV, 25.8 mV at fast_hot | open: no value at tt and slow_cold (latch flips) |
-| `start_from_empty` | at least 20 mV | 42.4 mV at fast_hot | open: BIAS_OK never rises at slow_cold on the extracted core |
+| `start_from_empty` | at least 20 mV | 42.4 mV at fast_hot | open: BIAS_OK never rises at slow_cold on the extracted core, and the tt run passed 30 minutes |
 | `logic_sequence` | 0 of 30 checks wrong | 0 | met at every corner |
 | `buck_well_tie` | well at most 0.3 V below VINP or LX1 | 0.148 V at slow_cold | met |
 | `first_pulse_after_mode_step` | at most 100 mA | 80.8 mA at tt | open: latch flips at slow_cold and fast_hot |
-| `first_pulse_after_powerup` | at most 100 mA | | open: BIAS_OK never rises at slow_cold on the extracted core |
+| `first_pulse_after_powerup` | at most 100 mA | no value | open: BIAS_OK never rises at slow_cold on the extracted core, and the tt and fast_hot runs passed 30 minutes |
 | `on_time`, `first_on_time` | 0.57 to 0.73 us | 0.525 to 0.820 us over 20 samples at each corner | open: mirror mismatch in `osc` |
 | `off_time` | at least 1.1 us | 1.207 us at fast_hot | met |
 | `current_limit_buckboost`, `current_limit_buck` | 112.5 to 187.5 mA | 67.6 to 254.3 mA | open: comparator mismatch in `ilim` |
