@@ -122,7 +122,7 @@ The first design was reviewed against the plan, and the plan was then read once 
      - At fast_hot the two hysteresis steering switches of ``fb_comp`` conducted together in the middle of EN's rising edge, which is negative feedback. EN stalled near 1.6 V, RUN was set from that level, and both valley rows gave no value.
      - serious
      - ``fb_comp`` redrawn: one hysteresis current switched in at the diode side by a single switch, so nothing can overlap, and OUT2 drives a Schmitt trigger whose own feedback finishes each edge, buffered onto EN by two inverters (``doc/notes/fb_comp-en-swing-hot.md``, ``fb_comp-output-stage.md``, ``fb_comp-hysteresis-switch.md``).
-     - Own rows on ``fbcomp_block_edge`` (EN loaded by ``ctrl_logic``, step at most 2 ns where EN or OUT2 moves) at every corner: no aborted edge, EN rise 0.87, 1.06 and 0.82 ns and fall 0.57, 0.64 and 0.55 ns at tt, slow_cold and fast_hot on the schematic (runs of the comparator's design, before the core was extracted); offset over 20 samples at each corner within -6.36 to +6.03 mV at three sigma. Valley rows at fast_hot: ``valley_buckboost`` 1.4902 V and ``valley_buck`` 1.4912 V at fast_hot, met. At tt and slow_cold both valley runs now stop on latch flips (finding 11).
+     - Own rows on ``fbcomp_block_edge`` (EN loaded by ``ctrl_logic``, step at most 2 ns where EN or OUT2 moves) at every corner: no aborted edge, EN rise 0.87, 1.06 and 0.82 ns and fall 0.57, 0.64 and 0.55 ns at tt, slow_cold and fast_hot on the schematic (runs of the comparator's design, before the core was extracted); offset over 20 samples at each corner within -6.36 to +6.03 mV at three sigma. With the core extracted EN rises in 5.56, 7.29 and 4.98 ns (row missed at tt and slow_cold) and the delay is 74 to 82 us (finding 18). Valley rows at fast_hot: ``valley_buckboost`` 1.4902 V and ``valley_buck`` 1.4912 V at fast_hot, met. At tt and slow_cold both valley runs now stop on latch flips (finding 11).
    * - 11
      - ngspice flipped latches with steady inputs at steps of tens of nanoseconds, and on-times came out 8 % short.
      - serious
@@ -152,7 +152,7 @@ The first design was reviewed against the plan, and the plan was then read once 
      - Rows shown met failed under mismatch: the limit and on-time rows ran without samples.
      - serious
      - 20 mismatch samples at every corner on both current limits, both on-time rows, both mode trips and the comparator offset (short decks ``osc_block_ontime`` and ``ilim_block_limit``).
-     - On-time 0.567 to 0.765 us at tt (sigma 8.2 %) and current limit 67.6 to 254.3 mA in buck-boost: both rows missed at every corner, open in ``signoff/pending`` with six recorded attempts on the oscillator (``doc/notes/osc-mismatch.md``) and one on the limit (``doc/notes/ilim-mismatch.md``). Comparator offset met at three sigma (see 10).
+     - On-time 0.525 to 0.813 us over 59 runs with figures (sigma 8.2 % at tt) and current limit 67.6 to 254.3 mA in buck-boost: both rows missed at every corner, open in ``signoff/pending`` with six recorded attempts on the oscillator (``doc/notes/osc-mismatch.md``) and one on the limit (``doc/notes/ilim-mismatch.md``). Comparator offset -6.62 to +4.08 mV at three sigma on the extracted core, inside 7.5 mV, but three fast_hot samples gave no figure, so the row is open. Mode trips met (see 14, 25).
    * - 17
      - Unit tests let a doubled share, a doubled pulse count and a dropped last on-time through, and ``read_table`` and ``result_line`` had no tests.
      - moderate

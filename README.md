@@ -56,8 +56,9 @@ The project's own rows:
 | `current_limit_buckboost`, `current_limit_buck` | 112.5 to 187.5 mA | 67.6 to 254.3 mA | open: comparator mismatch in `ilim` |
 | `mode_trip_rising`, `mode_trip_falling` | 2.0 to 2.4 V | 2.160 to 2.295 V, 2.140 to 2.183 V over 60 samples | met |
 | `mode_decision_time`, `mode_comp_running_current` | at most 0.2 us, 2 uA | 0.154 us, 1.94 uA | met |
-| `comparator_aborted_edges`, `comparator_offset` | 0, within 7.5 mV at three sigma | 0 | met |
-| `comparator_en_rise`, `comparator_delay` | at most 5 ns, 35 us | 7.29 ns, 121 us | open: extracted comparator |
+| `comparator_aborted_edges`, `comparator_en_fall` | 0, at most 5 ns | 0, 3.97 ns | met |
+| `comparator_offset` | within 7.5 mV at three sigma | -6.62 to +4.08 mV over 57 samples | open: 3 fast_hot samples gave no figure |
+| `comparator_en_rise`, `comparator_delay` | at most 5 ns, 35 us | 7.29 ns, 81.5 us | open: extracted comparator |
 | `vref_test_reading`, `vref_test_leakage`, `vref_test_shift` | 1 mV, 10 pA, 0.4 mV | 0.58 mV, 0.83 pA, 0.029 mV | met |
 | start-up rows (`startup_overshoot`, `start_from_zero_state` and the others) | | | open on the extracted core, met on the schematic |
 
