@@ -41,26 +41,20 @@ class Environment:
 
 
 def step_cap(gates, step_ns=2):
-    """Bench clock that forces a time point at least every step_ns while any gate node is above its level.
+    """Bench clock that forces a time point at least every step_ns while any gate node is above 0.3 V.
 
     Quiet stretches then keep their long steps, while a burst runs at the small step that
-    keeps the latches honest. A gate is a node name (level 0.3 V) or a (node, level) pair. The
-    clock reads the gates through XSPICE inputs, which draw no current, and drives only its own
-    resistor. A step_ns of 0 leaves the step to ngspice.
+    keeps the latches honest. The clock reads the gates through XSPICE inputs, which draw
+    no current, and drives only its own resistor. A step_ns of 0 leaves the step to ngspice.
     """
     if step_ns <= 0:
         return ""
     period_ns = 4 * step_ns
-    fast = f"{1e3 / period_ns:g}e6"
-    lines = [f".model step_dac dac_bridge(out_low=0 out_high=1 t_rise={step_ns}n t_fall={step_ns}n)"]
-    levels = {}
+    lines = [f".model step_clock d_osc(cntl_array=[0 0.2 0.3 10] freq_array=[1e3 1e3 {1e3 / period_ns:g}e6 {1e3 / period_ns:g}e6] "
+             "duty_cycle=0.5 init_phase=0)",
+             f".model step_dac dac_bridge(out_low=0 out_high=1 t_rise={step_ns}n t_fall={step_ns}n)"]
     for index, gate in enumerate(gates):
-        node, level = (gate, 0.3) if isinstance(gate, str) else gate
-        if level not in levels:
-            levels[level] = f"step_clock{len(levels)}"
-            lines.append(f".model {levels[level]} d_osc(cntl_array=[0 {level - 0.1:g} {level:g} 10] "
-                         f"freq_array=[1e3 1e3 {fast} {fast}] duty_cycle=0.5 init_phase=0)")
-        lines += [f"astepclk{index} {node} stepclk{index} {levels[level]}",
+        lines += [f"astepclk{index} {gate} stepclk{index} step_clock",
                   f"astepdac{index} [stepclk{index}] [stepnode{index}] step_dac",
                   f"rstep{index} stepnode{index} 0 1meg"]
     return "\n".join(lines)
