@@ -225,11 +225,9 @@ def vref_bench(environment):
     print(f"vref_v = {value:.6f}")
 
 
-def valley_bench(environment, vin, buck, step_ns=STEP_NS):
-    code = production_trim(environment)
-    half = environment.vdd / 2
-    window_us = 20 * CYCLE_US * 1.25
-    vectors = ["v(vout)", "v(xdut.en)", "v(xdut.phi)", "v(xdut.gb)", "v(xdut.vref)", *latch_vectors()]
+def burst_run(environment, name, code, vin, vectors, stops, window, step_ns, minutes=40):
+    """Trimmed macro from a precharged output under the 1 mA load: run until every stop condition
+    has held once, then for window (ngspice units) more, and return the saved vectors."""
     body = "\n".join([
         DUT, OP_GUESS, POWER_STAGE, trim_sources(code, environment.vdd),
         f"vstor vstor 0 {environment.vdd}",
@@ -239,18 +237,26 @@ def valley_bench(environment, vin, buck, step_ns=STEP_NS):
         sim.step_cap(STEP_GATES, step_ns),
         ".control",
         f"save {' '.join(vectors)}",
-        f"stop when v(xdut.en) > {half}",
-        f"stop when v(xdut.phi) > {half}",
+        *(f"stop when {stop}" for stop in stops),
         f"tran 1u 3m 0 {QUIET_STEP_NS}n",
-        f"let stop_at = time[length(time) - 1] + {window_us}u",
+        f"let stop_at = time[length(time) - 1] + {window}",
         "delete all",
         "stop when time > $&stop_at",
         "resume",
-        *record("valley.dat", vectors),
+        *record(f"{name}.dat", vectors),
         ".endc",
     ])
-    sim.require_operating_point(sim.run(environment, "valley", sim.deck(environment, "valley", body)), "valley")
-    table = sim.read_table(environment.folder / "valley.dat", ["time", *vectors])
+    sim.require_operating_point(sim.run(environment, name, sim.deck(environment, name, body), minutes=minutes), name)
+    return sim.read_table(environment.folder / f"{name}.dat", ["time", *vectors])
+
+
+def valley_bench(environment, vin, buck, step_ns=STEP_NS):
+    code = production_trim(environment)
+    half = environment.vdd / 2
+    window_us = 20 * CYCLE_US * 1.25
+    vectors = ["v(vout)", "v(xdut.en)", "v(xdut.phi)", "v(xdut.gb)", "v(xdut.vref)", *latch_vectors()]
+    table = burst_run(environment, "valley", code, vin, vectors, [f"v(xdut.en) > {half}", f"v(xdut.phi) > {half}"],
+                      f"{window_us}u", step_ns)
     time = table["time"]
     vref = table["v(xdut.vref)"]
     settled = vref[time <= 50e-6]
@@ -553,27 +559,8 @@ def regulation_bench(environment, vin, window_ms=2.0, step_ns=STEP_NS):
     code = production_trim(environment)
     half = environment.vdd / 2
     vectors = ["v(vout)", "v(xdut.en)", "v(xdut.phi)", "v(xdut.gb)", *latch_vectors()]
-    body = "\n".join([
-        DUT, OP_GUESS, POWER_STAGE, trim_sources(code, environment.vdd),
-        f"vstor vstor 0 {environment.vdd}",
-        f"vinsrc vinsrc 0 {vin}",
-        precharged_output(PRECHARGE_V),
-        f"iload vout 0 {LOAD_A}",
-        sim.step_cap(STEP_GATES, step_ns),
-        ".control",
-        f"save {' '.join(vectors)}",
-        f"stop when v(xdut.en) > {half}",
-        f"tran 1u 3m 0 {QUIET_STEP_NS}n",
-        f"let stop_at = time[length(time) - 1] + {window_ms}m",
-        "delete all",
-        "stop when time > $&stop_at",
-        "resume",
-        *record("regulation.dat", vectors),
-        ".endc",
-    ])
-    sim.require_operating_point(sim.run(environment, "regulation", sim.deck(environment, "regulation", body), minutes=120),
-                                "regulation")
-    table = sim.read_table(environment.folder / "regulation.dat", ["time", *vectors])
+    table = burst_run(environment, "regulation", code, vin, vectors, [f"v(xdut.en) > {half}"], f"{window_ms}m", step_ns,
+                      minutes=120)
     time, vout = table["time"], table["v(vout)"]
     check_latches(table, environment.vdd)
     spans = waveform.bursts(time, table["v(xdut.en)"], environment.vdd, open_end=True)
@@ -588,7 +575,6 @@ def regulation_bench(environment, vin, window_ms=2.0, step_ns=STEP_NS):
     print(f"valley_min_v = {min(valleys):.6f}")
     print(f"valley_max_v = {max(valleys):.6f}")
     print(f"vout_max_v = {vout[after].max():.6f}")
-
 
 
 def mode_step_bench(environment, low=2.10, high=2.60, precharge_v=1.56, step_us=100, edge_us=2, step_ns=2):
