@@ -42,8 +42,8 @@ clean:
 
 # Review runs, recorded in doc/design_review.rst (outside CI)
 SIM := signoff sim signoff/falbuck.toml
-.PHONY: review review-burst-ends review-powerup review-switch review-load review-corners review-regulation review-time-step review-crossings
-review: review-burst-ends review-powerup review-switch review-load review-corners review-regulation review-time-step review-crossings
+.PHONY: review review-burst-ends review-powerup review-switch review-load review-corners review-regulation review-time-step review-crossings review-charge
+review: review-burst-ends review-powerup review-switch review-load review-corners review-regulation review-time-step review-crossings review-charge
 
 review-burst-ends: netlists
 	@mkdir -p build/review
@@ -74,7 +74,7 @@ review-regulation: netlists
 
 # Each block's shortest bench at the four crossings of review/crossings.toml. A failing run is a
 # result of the review, so make goes on and the log keeps it.
-CROSSINGS := ss_2v5_0c,ff_2v5_70c,ss_low_rc,ff_high_rc
+CROSSINGS := ss_2v5_0c,ff_2v5_70c,ff_2v5_low_rc,ss_low_rc,ff_high_rc
 CROSSING_BENCHES := vref_block_iq vref_block_trim fbdiv_block_ratio fbcomp_block_hyst osc_block_ontime \
 	modecomp_block_trips ilim_block_limit logic_block_sequence switch_block_ron
 review-crossings: $(addprefix build/review/crossings/,$(addsuffix .log,$(CROSSING_BENCHES)))
@@ -83,6 +83,14 @@ review-crossings: $(addprefix build/review/crossings/,$(addsuffix .log,$(CROSSIN
 build/review/crossings/%.log: netlists
 	@mkdir -p $(@D)
 	signoff sim review/crossings.toml $* --corner $(CROSSINGS) --samples 0 -j 1 --out build/review/crossings/$* > $@ 2>&1 || true
+
+# Net charge into the output during a burst at 0.5 V in, at the three corners and every crossing
+review-charge: netlists layout
+	@mkdir -p build/review
+	signoff sim review/crossings.toml charge_0p5 --corner tt,slow_cold,fast_hot,$(CROSSINGS) --samples 0 -j 4 \
+		--out build/review/charge 2>&1 | tee build/review/charge.log
+	signoff sim review/crossings.toml charge_0p5_step2 --corner ss_low_rc --samples 0 -j 1 \
+		--out build/review/charge_step2 2>&1 | tee build/review/charge_step2.log
 
 # Valley benches at tt with the time step capped at 2, 20, 50 and 100 ns and uncapped (0).
 # A run that fails on a latch change is a result of the comparison, so make goes on and the log keeps it.

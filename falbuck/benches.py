@@ -17,6 +17,8 @@ TEST_VSTOR = 2.9
 TEST_TEMP = 27
 PRECHARGE_V = 1.58
 LOAD_A = 1e-3
+# ext_cout of spice/external_parts.spice
+OUTPUT_F = 10e-6
 HOLD_V = 1.60
 CYCLE_US = 1.95
 HYST_STEP_NS = 50
@@ -25,6 +27,10 @@ HYST_STEP_NS = 50
 # the steps ngspice picks by itself; this cap gave on-times within 0.04 % of a 2 ns cap
 # (doc/notes/bench-time-step.md).
 STEP_NS = 20
+
+# Longest time step in a burst of the charge bench. At 20 ns the limit latch was set inside a
+# burst at 0.5 V in, with its inputs steady.
+BURST_STEP_NS = 5
 
 # Nodes that hold the step at STEP_NS while above 0.3 V. The comparator's second stage (OUT2) would
 # catch the approach to EN's edge too, but it sits above 0.3 V through most of the gap between
@@ -92,15 +98,20 @@ xd2 lx2 vout ext_schottky
 """
 
 
-def precharged_output(volts, release_us=1):
+def precharged_output(volts, release_us=1, hold_v=None):
     """The output capacitor, charged from a bench supply through a relay that opens after release_us.
 
     ngspice's operating point fails with .ic on the output and a load, and then starts from an
     empty output, so the bench holds the output with a real source through the operating point.
+    With hold_v the supply holds that level through the operating point and moves to volts over
+    1 us, ending 2 us before the relay opens.
     """
+    supply = volts
+    if hold_v is not None:
+        supply = f"pwl(0 {hold_v} {release_us - 3}u {hold_v} {release_us - 2}u {volts})"
     return "\n".join([
         "xc vout 0 ext_cout",
-        f"vprecharge prechargesrc 0 {volts}",
+        f"vprecharge prechargesrc 0 {supply}",
         "sprecharge prechargesrc vout relay 0 precharge_relay",
         f"vrelay relay 0 pwl(0 1 {release_us}u 1 {release_us + 0.1}u 0)",
         ".model precharge_relay sw(vt=0.5 vh=0.1 ron=1m roff=1e15)",
@@ -272,6 +283,54 @@ def valley_bench(environment, vin, buck, step_ns=STEP_NS):
     print(f"on_time_max_us = {on_times.max() * 1e6:.6g}")
     print(f"vref_v = {numpy.mean(vref[time <= 50e-6]):.6f}")
     print(f"valley_v = {result['valley_v']:.6f}")
+
+
+def released_run(environment, name, vin, vectors, control, step_ns, precharge_v=1.505):
+    """Trimmed macro under the 1 mA load, its output let go just above the lower trip, so the burst
+    starts after about 150 us. Runs to EN's first rise, then through the control lines given, and
+    returns the saved vectors with the latches checked.
+
+    Through the operating point the output is held at the valley benches' 1.58 V, where the
+    comparator's state is not in doubt. The step is capped at STEP_NS from the start, because the
+    approach to the trip is where the valley benches have flipped latches at their longer quiet
+    step, and at step_ns while EN or RUN is high.
+    """
+    code = production_trim(environment)
+    body = "\n".join([
+        DUT, OP_GUESS, POWER_STAGE, trim_sources(code, environment.vdd),
+        f"vstor vstor 0 {environment.vdd}",
+        f"vinsrc vinsrc 0 {vin}",
+        precharged_output(precharge_v, release_us=5, hold_v=PRECHARGE_V),
+        f"iload vout 0 {LOAD_A}",
+        sim.step_cap(STEP_GATES, step_ns),
+        ".options method=gear",
+        ".control",
+        f"save {' '.join(vectors)}",
+        f"stop when v(xdut.en) > {environment.vdd / 2}",
+        f"tran 1u 1m 0 {STEP_NS}n",
+        *control,
+        *record(f"{name}.dat", vectors),
+        ".endc",
+    ])
+    sim.require_operating_point(sim.run(environment, name, sim.deck(environment, name, body), minutes=120), name)
+    table = sim.read_table(environment.folder / f"{name}.dat", ["time", *vectors])
+    check_latches(table, environment.vdd)
+    return table
+
+
+def charge_bench(environment, vin, pulses=30, step_ns=BURST_STEP_NS):
+    """Net current into the output during a burst under the 1 mA load."""
+    vectors = ["v(vout)", "v(xdut.en)", "v(xdut.phi)", *latch_vectors()]
+    control = [f"let stop_at = time[length(time) - 1] + {pulses * CYCLE_US * 1.25}u", "delete all",
+               "stop when time > $&stop_at", "resume"]
+    table = released_run(environment, "charge", vin, vectors, control, step_ns)
+    time, phi = table["time"], table["v(xdut.phi)"]
+    result = waveform.burst_charge(time, table["v(vout)"], table["v(xdut.en)"], phi, environment.vdd, OUTPUT_F)
+    burst = time >= result["en_rise_us"] * 1e-6
+    print(f"net_ua = {result['net_a'] * 1e6:.6g}")
+    print(f"pulses = {result['pulses']}")
+    print(f"en_rise_us = {result['en_rise_us']:.6g}")
+    print(f"on_us = {numpy.median(waveform.on_times(time[burst], phi[burst], environment.vdd)) * 1e6:.6g}")
 
 
 def mode_sweep_bench(environment, levels=(2.10, 2.60, 2.10), edge_us=2, delay_us=20, last_pulses=4, step_ns=STEP_NS):
@@ -698,6 +757,8 @@ def main(argv=None):
     valley = commands.add_parser("valley", help="production trim, then the output valley from a precharged output")
     valley.add_argument("--vin", type=float, required=True)
     valley.add_argument("--buck", action="store_true", help="fail if the boost switch pulses after the first cycle")
+    charge = commands.add_parser("charge", help="production trim, then the net current into the output during a burst")
+    charge.add_argument("--vin", type=float, required=True)
     commands.add_parser("start_empty", help="power-up with the output at 0 V: pulses must start and the output rise")
     commands.add_parser("burst_ends", help="review run: EN falling inside an on-time ends the burst cleanly")
     commands.add_parser("powerup_latches", help="review run: no switch conducts before BIAS_OK with every latch forced on")
@@ -706,29 +767,32 @@ def main(argv=None):
     commands.add_parser("mode_sweep", help="production trim, then VIN steps 2.10, 2.60, 2.10 V with one burst at each")
     commands.add_parser("mode_step", help="production trim, then the first pulse after VIN steps from 2.10 to 2.60 V between bursts")
     commands.add_parser("powerup_peak", help="the first pulse after power-up at 2.5 V in")
-    parser.add_argument("--step-ns", type=float, default=STEP_NS, help="longest time step while EN or RUN is high")
+    parser.add_argument("--step-ns", type=float, help="longest time step while EN or RUN is high (default: the bench's own)")
     args = parser.parse_args(argv)
     try:
         environment = sim.Environment()
+        step = {} if args.step_ns is None else {"step_ns": args.step_ns}
         simple = {"vref": vref_bench, "iq": iq_bench, "hyst": hyst_bench, "psrr": psrr_bench, "startup": startup_bench}
         if args.bench in simple:
             simple[args.bench](environment)
+        elif args.bench == "charge":
+            charge_bench(environment, args.vin, **step)
         elif args.bench == "start_empty":
-            start_empty_bench(environment, step_ns=args.step_ns)
+            start_empty_bench(environment, **step)
         elif args.bench == "burst_ends":
-            burst_end_bench(environment, step_ns=args.step_ns)
+            burst_end_bench(environment, **step)
         elif args.bench == "powerup_latches":
             powerup_latch_bench(environment)
         elif args.bench == "regulation":
-            regulation_bench(environment, args.vin, step_ns=args.step_ns)
+            regulation_bench(environment, args.vin, **step)
         elif args.bench == "mode_sweep":
-            mode_sweep_bench(environment, step_ns=args.step_ns)
+            mode_sweep_bench(environment, **step)
         elif args.bench == "mode_step":
             mode_step_bench(environment)
         elif args.bench == "powerup_peak":
             powerup_peak_bench(environment)
         else:
-            valley_bench(environment, args.vin, args.buck, step_ns=args.step_ns)
+            valley_bench(environment, args.vin, args.buck, **step)
     except (SimulationError, MeasurementError, trim.TrimError, trim.TrimRejected) as error:
         print(f"{args.bench}: {error}", file=sys.stderr)
         return 1

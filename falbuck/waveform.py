@@ -59,6 +59,16 @@ def on_times(time, phi, vdd):
     return falls - rises[:count]
 
 
+def _first_rise(time, en, half, trip):
+    """EN's first rise, in a run whose output started above the given trip with EN low."""
+    if en[0] >= half:
+        raise MeasurementError(f"EN was high at t = 0, so the output did not start above the {trip} trip")
+    rises = crossings(time, en, half, "rise")
+    if not len(rises):
+        raise MeasurementError("EN never rose")
+    return rises[0]
+
+
 def valley(time, vout, en, phi, vdd, pulses=20, rise_from=5, boost=None):
     """The output valley of a burst that starts from a precharged output.
 
@@ -69,12 +79,7 @@ def valley(time, vout, en, phi, vdd, pulses=20, rise_from=5, boost=None):
     """
     time, vout, en, phi = _checked(time, vout, en, phi)
     half = vdd / 2
-    if en[0] >= half:
-        raise MeasurementError("EN was high at t = 0, so the output did not start above the upper trip")
-    rises = crossings(time, en, half, "rise")
-    if not len(rises):
-        raise MeasurementError("EN never rose")
-    start = rises[0]
+    start = _first_rise(time, en, half, "upper")
     if numpy.any(en[time < start] >= half):
         raise MeasurementError("EN was high before its first rising edge")
 
@@ -102,6 +107,34 @@ def valley(time, vout, en, phi, vdd, pulses=20, rise_from=5, boost=None):
             raise MeasurementError(f"the boost switch pulsed {len(late)} times after the first cycle of a buck-mode burst")
         result["boost_pulses_late"] = 0
     return result
+
+
+def burst_charge(time, vout, en, phi, vdd, capacitance, first=5, least=20):
+    """Net current into the output capacitor during the first burst, from the slope of the output
+    sampled just before each on-time, pulse `first` to the last pulse of the burst.
+
+    EN must be low at t = 0 and then rise, and the burst must hold at least `least` pulses. A burst
+    that is still running at the end of the run counts up to its last pulse. A negative figure is a
+    stage that can't carry the load, and is returned as such.
+    """
+    time, vout, en, phi = _checked(time, vout, en, phi)
+    half = vdd / 2
+    start = _first_rise(time, en, half, "lower")
+    falls = crossings(time, en, half, "fall")
+    end = falls[falls > start][0] if numpy.any(falls > start) else time[-1]
+
+    starts = crossings(time, phi, half, "rise")
+    starts = starts[(starts >= start) & (starts < end)]
+    if len(starts) < least:
+        raise MeasurementError(f"only {len(starts)} pulses in the burst, of {least}")
+    if not 1 <= first <= least - 2:
+        raise ValueError("first must leave at least three pulses to fit")
+
+    # Just before each on-time starts, so the ESR step of the pulse itself is not in the sample
+    moments = starts[first - 1:]
+    slope = numpy.polyfit(moments, at(time, vout, moments - 1e-9), 1)[0]
+    return {"net_a": float(slope * capacitance), "pulses": int(len(starts)), "en_rise_us": float(start * 1e6),
+            "ended": bool(end < time[-1])}
 
 
 def bursts(time, en, vdd, open_end=False):

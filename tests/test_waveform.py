@@ -107,6 +107,75 @@ class ValleyTest(unittest.TestCase):
             waveform.valley(time[::-1], vout, en, phi, VDD)
 
 
+class BurstChargeTest(unittest.TestCase):
+    # the bench's 10 uF; the load takes 100 V/s, that is 1 mA
+    CAPACITANCE = 10e-6
+
+    def test_known_answer(self):
+        # each pulse adds 0.3 mV every 2 us, 150 V/s, against the load's 100 V/s: 0.5 mA net
+        result = waveform.burst_charge(*burst(step=3e-4)[:4], VDD, self.CAPACITANCE)
+        self.assertAlmostEqual(result["net_a"], 0.5e-3, delta=1e-6)
+        self.assertAlmostEqual(result["en_rise_us"], 800.0, delta=0.1)
+        self.assertEqual(result["pulses"], 50)
+        self.assertFalse(result["ended"])
+
+    def test_stage_short_of_the_load_is_negative(self):
+        # 0.15 mV a pulse is 75 V/s against 100 V/s
+        result = waveform.burst_charge(*burst(step=1.5e-4)[:4], VDD, self.CAPACITANCE)
+        self.assertAlmostEqual(result["net_a"], -0.25e-3, delta=1e-6)
+
+    def test_scales_with_capacitance(self):
+        small = waveform.burst_charge(*burst(step=3e-4)[:4], VDD, self.CAPACITANCE)["net_a"]
+        large = waveform.burst_charge(*burst(step=3e-4)[:4], VDD, 2 * self.CAPACITANCE)["net_a"]
+        self.assertAlmostEqual(large, 2 * small, delta=1e-7)
+
+    def test_burst_that_ends_counts_its_own_pulses(self):
+        time, vout, en, phi, _ = burst(step=3e-4)
+        en = numpy.where(time >= 0.85e-3, 0.0, en)
+        result = waveform.burst_charge(time, vout, en, phi, VDD, self.CAPACITANCE)
+        # pulses at 800, 802 ... 848 us
+        self.assertEqual(result["pulses"], 25)
+        self.assertTrue(result["ended"])
+        self.assertAlmostEqual(result["net_a"], 0.5e-3, delta=1e-6)
+
+    def test_late_change_of_slope_is_seen(self):
+        # the stage delivers nothing after 850 us; a fit that dropped the later pulses would miss it
+        time, vout, en, phi, _ = burst(step=3e-4)
+        late = time >= 0.85e-3
+        vout = numpy.where(late, vout[numpy.searchsorted(time, 0.85e-3)] - 100.0 * (time - 0.85e-3), vout)
+        result = waveform.burst_charge(time, vout, en, phi, VDD, self.CAPACITANCE)
+        self.assertLess(result["net_a"], 0.3e-3)
+
+    def test_en_high_at_start_fails(self):
+        time, vout, en, phi, _ = burst()
+        en[:5] = VDD
+        with self.assertRaisesRegex(MeasurementError, "t = 0"):
+            waveform.burst_charge(time, vout, en, phi, VDD, self.CAPACITANCE)
+
+    def test_en_that_never_rises_fails(self):
+        time, vout, en, phi, _ = burst()
+        with self.assertRaisesRegex(MeasurementError, "never rose"):
+            waveform.burst_charge(time, vout, numpy.zeros_like(en), phi, VDD, self.CAPACITANCE)
+
+    def test_too_few_pulses_fails(self):
+        with self.assertRaisesRegex(MeasurementError, "pulses"):
+            waveform.burst_charge(*burst(end=0.83e-3)[:4], VDD, self.CAPACITANCE)
+
+    def test_swapped_en_and_phi_fails(self):
+        time, vout, en, phi, _ = burst()
+        with self.assertRaises(MeasurementError):
+            waveform.burst_charge(time, vout, phi, en, VDD, self.CAPACITANCE)
+
+    def test_garbled_inputs_fail(self):
+        time, vout, en, phi, _ = burst()
+        with self.assertRaises(MeasurementError):
+            waveform.burst_charge(time, vout[:-1], en, phi, VDD, self.CAPACITANCE)
+        vout = vout.copy()
+        vout[100] = numpy.nan
+        with self.assertRaises(MeasurementError):
+            waveform.burst_charge(time, vout, en, phi, VDD, self.CAPACITANCE)
+
+
 def sweep(levels=(2.10, 2.35, 2.10), boost_in=None, end=1.0e-3):
     """Three bursts of five pulses, EN high from 100 to 120 us, 400 to 420 us and 700 to 720 us."""
     time = numpy.arange(0, end, 0.05e-6)
