@@ -84,13 +84,16 @@ build/review/crossings/%.log: netlists
 	@mkdir -p $(@D)
 	signoff sim review/crossings.toml $* --corner $(CROSSINGS) --samples 0 -j 1 --out build/review/crossings/$* > $@ 2>&1 || true
 
-# Net charge into the output during a burst at 0.5 V in, at the three corners and every crossing
+# Net charge into the output during a burst at 0.5 V in, at the three corners and every crossing,
+# and the on-times that the current limit ends in a burst at 2.2 V in
 review-charge: netlists layout
 	@mkdir -p build/review
 	signoff sim review/crossings.toml charge_0p5 --corner tt,slow_cold,fast_hot,$(CROSSINGS) --samples 0 -j 4 \
 		--out build/review/charge 2>&1 | tee build/review/charge.log
 	signoff sim review/crossings.toml charge_0p5_step2 --corner ss_low_rc --samples 0 -j 1 \
 		--out build/review/charge_step2 2>&1 | tee build/review/charge_step2.log
+	signoff sim review/crossings.toml limit_2p2 --corner tt,slow_cold,ff_high_rc --samples 0 -j 3 \
+		--out build/review/limit 2>&1 | tee build/review/limit.log
 
 # Valley benches at tt with the time step capped at 2, 20, 50 and 100 ns and uncapped (0).
 # A run that fails on a latch change is a result of the comparison, so make goes on and the log keeps it.

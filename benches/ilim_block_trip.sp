@@ -123,7 +123,7 @@ if tbb < 0 or tbk < 0 or tblbb < 0 or tblbk < 0
   let n_ok = 0
 end
 
-* VSTOR current with ON high for 0.65 us of each 1.95 us period, plus IBI
+* VSTOR current with ON high for a third of each period, plus IBI
 let ion_bb = 0
 let ion_bk = 0
 let irun_bb = 0

@@ -29,7 +29,7 @@ Cwibi ibi 0 20f
 set num_threads=1
 save v(vstor) v(phi)
 * tstep 1 ns also caps the step at 1 ns
-tran 1n 12u
+tran 1n 15u
 
 let th = v(vstor)[0] / 2
 

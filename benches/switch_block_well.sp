@@ -4,9 +4,9 @@
 
 vstor vstor 0 {vdd}
 
-* ON and ONBB as the control logic gives them, through 10 kohm with 5 ns edges: five 0.65 us
-* on-times in 1.95 us cycles, buck-boost below 2.2 V in and buck above
-von onsrc 0 pulse(0 {vdd} 1u 5n 5n 0.645u 1.95u)
+* ON and ONBB as the control logic gives them, through 10 kohm with 5 ns edges: five 0.8 us
+* on-times in 2.4 us cycles (the longest of the three corners), buck-boost below 2.2 V in and buck above
+von onsrc 0 pulse(0 {vdd} 1u 5n 5n 0.795u 2.4u)
 ron onsrc on 10k
 rbuck onbbbuck 0 10k
 
@@ -93,7 +93,7 @@ spre12 presrc vout12 relay 0 precharge_relay
 spre25 presrc vout25 relay 0 precharge_relay
 
 * the switches move all the time, so the step is held at 2 ns throughout
-.tran 1n 10.8u 0 2n
+.tran 1n 13u 0 2n
 .save v(vinp05) v(lx105) v(xsw05.nw) v(gtp05) i(vsense05) v(vinp06) v(lx106) v(xsw06.nw) v(gtp06) i(vsense06) v(vinp12) v(lx112) v(xsw12.nw) v(gtp12) i(vsense12) v(vinp25) v(lx125) v(xsw25.nw) v(gtp25) i(vsense25) v(on) v(vstor)
 
 .control
@@ -104,9 +104,9 @@ let worst = 0
 let missing = 0
 let high05 = (v(vinp05) + v(lx105) + abs(v(vinp05) - v(lx105))) / 2
 let drop05 = high05 - v(xsw05.nw)
-meas tran dropmax05 max drop05 from=0.9u to=10.8u
-meas tran peak05 max i(vsense05) from=0.9u to=10.8u
-meas tran gate05 min v(gtp05) from=0.9u to=10.8u
+meas tran dropmax05 max drop05 from=0.9u to=13u
+meas tran peak05 max i(vsense05) from=0.9u to=13u
+meas tran gate05 min v(gtp05) from=0.9u to=13u
 if peak05 > 10m and gate05 < 0.1 * rail
   echo "well_drop_05_v = $&dropmax05"
   if dropmax05 > worst
@@ -118,9 +118,9 @@ else
 end
 let high06 = (v(vinp06) + v(lx106) + abs(v(vinp06) - v(lx106))) / 2
 let drop06 = high06 - v(xsw06.nw)
-meas tran dropmax06 max drop06 from=0.9u to=10.8u
-meas tran peak06 max i(vsense06) from=0.9u to=10.8u
-meas tran gate06 min v(gtp06) from=0.9u to=10.8u
+meas tran dropmax06 max drop06 from=0.9u to=13u
+meas tran peak06 max i(vsense06) from=0.9u to=13u
+meas tran gate06 min v(gtp06) from=0.9u to=13u
 if peak06 > 10m and gate06 < 0.1 * rail
   echo "well_drop_06_v = $&dropmax06"
   if dropmax06 > worst
@@ -132,9 +132,9 @@ else
 end
 let high12 = (v(vinp12) + v(lx112) + abs(v(vinp12) - v(lx112))) / 2
 let drop12 = high12 - v(xsw12.nw)
-meas tran dropmax12 max drop12 from=0.9u to=10.8u
-meas tran peak12 max i(vsense12) from=0.9u to=10.8u
-meas tran gate12 min v(gtp12) from=0.9u to=10.8u
+meas tran dropmax12 max drop12 from=0.9u to=13u
+meas tran peak12 max i(vsense12) from=0.9u to=13u
+meas tran gate12 min v(gtp12) from=0.9u to=13u
 if peak12 > 10m and gate12 < 0.1 * rail
   echo "well_drop_12_v = $&dropmax12"
   if dropmax12 > worst
@@ -146,9 +146,9 @@ else
 end
 let high25 = (v(vinp25) + v(lx125) + abs(v(vinp25) - v(lx125))) / 2
 let drop25 = high25 - v(xsw25.nw)
-meas tran dropmax25 max drop25 from=0.9u to=10.8u
-meas tran peak25 max i(vsense25) from=0.9u to=10.8u
-meas tran gate25 min v(gtp25) from=0.9u to=10.8u
+meas tran dropmax25 max drop25 from=0.9u to=13u
+meas tran peak25 max i(vsense25) from=0.9u to=13u
+meas tran gate25 min v(gtp25) from=0.9u to=13u
 if peak25 > 10m and gate25 < 0.1 * rail
   echo "well_drop_25_v = $&dropmax25"
   if dropmax25 > worst

@@ -24,7 +24,7 @@ Findings on the plan
      - A timer charged from the bias generator to a MOS threshold spreads about 3 to 1, so the on-time could fall to 0.32 us and the stage could not carry 1 mA.
      - serious
      - The on-time is the charge of a gate-oxide capacitor from VREF/R to a tap of the same resistor string (``osc``), so only R and C spread.
-     - Rows ``on_time`` and ``first_on_time`` (``osc_block_timing``) at every corner: on-time 0.652, 0.694 and 0.597 us, first on-time 0.663, 0.707 and 0.615 us, off-time 1.307, 1.387 and 1.207 us at tt, slow_cold and fast_hot. ``make review-load`` (``valley_bb_0p5``, 0.5 V in, 1 mA, tt): valley 1.4951 V. VOUT sampled before each on-time rose 0.04 mV from pulse 5 to pulse 20 under the 1 mA load, so at 0.5 V in the stage just carries 1 mA.
+     - ``osc_block_timing`` at every corner: on-time 0.751, 0.795 and 0.676 us, first on-time 0.749, 0.810 and 0.684 us, off-time 1.487, 1.622 and 1.349 us at tt, slow_cold and fast_hot (rows ``on_time`` and ``first_on_time`` open, see 26). Load at 0.5 V in: see 26.
    * - 3
      - A precharge to 1.51 V started the valley benches inside the hysteresis window, so a wrong upper trip could pass.
      - serious
@@ -126,7 +126,7 @@ The first design was reviewed against the plan, and the plan was then read once 
    * - 11
      - ngspice flipped latches with steady inputs at steps of tens of nanoseconds, and on-times came out 8 % short.
      - serious
-     - The switching benches cap the step at 20 ns while EN or RUN is high and at 100 ns between bursts, and fail on any latch change that no input explains (``doc/notes/bench-time-step.md``).
+     - The switching benches cap the step at 20 ns while EN or RUN is high (5 ns in the valley and charge benches) and at 100 ns between bursts, and fail on any latch change that no input explains (``doc/notes/bench-time-step.md``).
      - ``make review-time-step`` at tt: at 20 ns every on-time within 0.04 % of a 2 ns run and the valleys equal to 0.1 mV; at 50 ns one buck on-time 6.8 % short; at 100 ns and uncapped, latch flips. Unit tests of the latch check. The check still stops some runs with flips at small steps (below).
    * - 12
      - The limit latch was cleared by the same PHI edge that ends ON, so ON could rise again for a nanosecond after a current-limited on-time.
@@ -181,8 +181,13 @@ The first design was reviewed against the plan, and the plan was then read once 
    * - 23
      - A 2 ns step everywhere would break the 10-minute limit.
      - serious
-     - The cheapest cap that agrees with 2 ns (20 ns, see 11), and short decks for the mismatch rows.
+     - The cheapest cap that agrees with 2 ns (20 ns, 5 ns in the valley and charge benches, see 11), and short decks for the mismatch rows.
      - Not met with the core extracted: valley runs used more than 600 s of CPU each (seen with ps during the run), ``mode_sweep``, ``start_empty`` and ``powerup_peak`` ran past 25 minutes of wall time on a shared machine, and ``fbcomp_block_edge`` takes about 110 s a run over 63 runs. Open (``ci_time`` in ``signoff/pending``)
+   * - 26
+     - 0.5 V in, ss, 0 C, low passives: on-time 0.52 us, 85 uA short of 1 mA.
+     - serious
+     - Timing capacitors 1.17 times wider, 0.69 um string units (``doc/notes/osc-passives-corner.md``).
+     - ``make review-charge``, row ``output_charge_0p5``: +66 uA, least of eight corners, nominal only.
 
 Failures found in design
 ------------------------

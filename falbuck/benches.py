@@ -20,7 +20,7 @@ LOAD_A = 1e-3
 # ext_cout of spice/external_parts.spice
 OUTPUT_F = 10e-6
 HOLD_V = 1.60
-CYCLE_US = 1.95
+CYCLE_US = 2.24
 HYST_STEP_NS = 50
 
 # Longest time step while EN or RUN is high. Latches flipped and on-times came out 8 % short at
@@ -28,8 +28,9 @@ HYST_STEP_NS = 50
 # (doc/notes/bench-time-step.md).
 STEP_NS = 20
 
-# Longest time step in a burst of the charge bench. At 20 ns the limit latch was set inside a
-# burst at 0.5 V in, with its inputs steady.
+# Longest time step in a burst of the valley and charge benches. At 20 ns the STARTED and mode latches
+# flipped together in the first on-time of valley_bb at fast_hot, and the limit latch was set
+# inside a burst at 0.5 V in, with their inputs steady.
 BURST_STEP_NS = 5
 
 # Nodes that hold the step at STEP_NS while above 0.3 V. The comparator's second stage (OUT2) would
@@ -261,7 +262,7 @@ def burst_run(environment, name, code, vin, vectors, stops, window, step_ns, min
     return sim.read_table(environment.folder / f"{name}.dat", ["time", *vectors])
 
 
-def valley_bench(environment, vin, buck, step_ns=STEP_NS):
+def valley_bench(environment, vin, buck, step_ns=BURST_STEP_NS):
     code = production_trim(environment)
     half = environment.vdd / 2
     window_us = 20 * CYCLE_US * 1.25
@@ -285,7 +286,7 @@ def valley_bench(environment, vin, buck, step_ns=STEP_NS):
     print(f"valley_v = {result['valley_v']:.6f}")
 
 
-def released_run(environment, name, vin, vectors, control, step_ns, precharge_v=1.505):
+def released_run(environment, name, vin, vectors, control, step_ns, gates=STEP_GATES, precharge_v=1.505):
     """Trimmed macro under the 1 mA load, its output let go just above the lower trip, so the burst
     starts after about 150 us. Runs to EN's first rise, then through the control lines given, and
     returns the saved vectors with the latches checked.
@@ -293,7 +294,7 @@ def released_run(environment, name, vin, vectors, control, step_ns, precharge_v=
     Through the operating point the output is held at the valley benches' 1.58 V, where the
     comparator's state is not in doubt. The step is capped at STEP_NS from the start, because the
     approach to the trip is where the valley benches have flipped latches at their longer quiet
-    step, and at step_ns while EN or RUN is high.
+    step, and at step_ns while any of the gate nodes is high.
     """
     code = production_trim(environment)
     body = "\n".join([
@@ -302,7 +303,7 @@ def released_run(environment, name, vin, vectors, control, step_ns, precharge_v=
         f"vinsrc vinsrc 0 {vin}",
         precharged_output(precharge_v, release_us=5, hold_v=PRECHARGE_V),
         f"iload vout 0 {LOAD_A}",
-        sim.step_cap(STEP_GATES, step_ns),
+        sim.step_cap(gates, step_ns),
         ".options method=gear",
         ".control",
         f"save {' '.join(vectors)}",
@@ -331,6 +332,35 @@ def charge_bench(environment, vin, pulses=30, step_ns=BURST_STEP_NS):
     print(f"pulses = {result['pulses']}")
     print(f"en_rise_us = {result['en_rise_us']:.6g}")
     print(f"on_us = {numpy.median(waveform.on_times(time[burst], phi[burst], environment.vdd)) * 1e6:.6g}")
+
+
+def limit_bench(environment, vin, step_ns=2):
+    """Review run: one burst under the 1 mA load near the mode trip. It counts the on-times that the
+    current limit ends and takes the highest inductor current of the burst."""
+    from . import pulses
+
+    half = environment.vdd / 2
+    vectors = list(dict.fromkeys(["v(vout)", "v(xdut.en)", "v(xdut.phi)", "v(xdut.ilim)", "v(xdut.gb)", "i(vsense)",
+                                  *latch_vectors()]))
+    control = ["delete all", f"stop when v(xdut.en) < {half}", "resume",
+               f"let stop_at = time[length(time) - 1] + {2 * CYCLE_US}u", "delete all",
+               "stop when time > $&stop_at", "resume"]
+    # PHID holds the cap past RUN's fall, until the limit latch has cleared after the last on-time.
+    # Without it the latch cleared ahead of PHID in a 6.7 ns step at slow_cold.
+    table = released_run(environment, "limit", vin, vectors, control, step_ns, gates=[*STEP_GATES, "xdut.xlogic.phid"])
+    time, phi = table["time"], table["v(xdut.phi)"]
+    (start, end), *_ = waveform.bursts(time, table["v(xdut.en)"], environment.vdd)
+    last = end + CYCLE_US * 1e-6
+    peaks = pulses.burst_peaks(time, table["i(vsense)"], phi, environment.vdd, start, last)
+    trips = waveform.crossings(time, table["v(xdut.ilim)"], half, "rise")
+    boosts = waveform.crossings(time, table["v(xdut.gb)"], half, "rise")
+    inside = (time >= start) & (time <= last)
+    print(f"pulses = {len(peaks)}")
+    print(f"limited_pulses = {numpy.count_nonzero((trips >= start) & (trips <= last))}")
+    print(f"boost_pulses = {numpy.count_nonzero((boosts >= start) & (boosts <= last))}")
+    print(f"peak_ma = {peaks.max() * 1e3:.6g}")
+    print(f"on_us = {numpy.median(waveform.on_times(time[inside], phi[inside], environment.vdd)) * 1e6:.6g}")
+    print(f"vout_max_v = {table['v(vout)'][inside].max():.6f}")
 
 
 def mode_sweep_bench(environment, levels=(2.10, 2.60, 2.10), edge_us=2, delay_us=20, last_pulses=4, step_ns=STEP_NS):
@@ -759,6 +789,8 @@ def main(argv=None):
     valley.add_argument("--buck", action="store_true", help="fail if the boost switch pulses after the first cycle")
     charge = commands.add_parser("charge", help="production trim, then the net current into the output during a burst")
     charge.add_argument("--vin", type=float, required=True)
+    limit = commands.add_parser("limit", help="review run: one burst near the mode trip, the on-times that the limit ends")
+    limit.add_argument("--vin", type=float, required=True)
     commands.add_parser("start_empty", help="power-up with the output at 0 V: pulses must start and the output rise")
     commands.add_parser("burst_ends", help="review run: EN falling inside an on-time ends the burst cleanly")
     commands.add_parser("powerup_latches", help="review run: no switch conducts before BIAS_OK with every latch forced on")
@@ -777,6 +809,8 @@ def main(argv=None):
             simple[args.bench](environment)
         elif args.bench == "charge":
             charge_bench(environment, args.vin, **step)
+        elif args.bench == "limit":
+            limit_bench(environment, args.vin, **step)
         elif args.bench == "start_empty":
             start_empty_bench(environment, **step)
         elif args.bench == "burst_ends":

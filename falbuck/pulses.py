@@ -39,3 +39,22 @@ def gate_high_time(time, gate, vdd, start, stop):
     grid = numpy.linspace(start, stop, 2001)
     high = numpy.interp(grid, time, gate) >= vdd / 2
     return float(numpy.count_nonzero(high) / len(grid) * (stop - start))
+
+
+def burst_peaks(time, current, phi, vdd, start, stop):
+    """Peak of the current in each whole on-time that starts between start and stop, until the switches are off."""
+    time, current, phi = _checked(time, current, phi)
+    half = vdd / 2
+    rises = crossings(time, phi, half, "rise")
+    rises = rises[(rises >= start) & (rises < stop)]
+    falls = crossings(time, phi, half, "fall")
+    peaks = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if not len(later) or later[0] + AFTER_FALL > time[-1]:
+            break
+        window = (time >= rise) & (time <= later[0] + AFTER_FALL)
+        peaks.append(float(current[window].max()))
+    if not peaks:
+        raise MeasurementError("no whole on-time between the given moments")
+    return numpy.array(peaks)

@@ -86,6 +86,47 @@ class FirstPulsePeakTest(unittest.TestCase):
             pulses.first_pulse_peak(time, current, phi, VDD, 0.0)
 
 
+class BurstPeaksTest(unittest.TestCase):
+    def test_known_answer_in_order(self):
+        # on-times start at 1, 2.95, 4.9 and 6.85 us
+        time, current, phi = train([0.05, 0.14, 0.06, 0.11])
+        peaks = pulses.burst_peaks(time, current, phi, VDD, 0.0, 10e-6)
+        self.assertEqual(len(peaks), 4)
+        for value, expected in zip(peaks, [0.05, 0.14, 0.06, 0.11]):
+            self.assertAlmostEqual(value, expected, delta=0.001)
+
+    def test_largest_in_either_order(self):
+        for order in ([0.05, 0.14], [0.14, 0.05]):
+            time, current, phi = train(order)
+            self.assertAlmostEqual(pulses.burst_peaks(time, current, phi, VDD, 0.0, 10e-6).max(), 0.14, delta=0.001)
+
+    def test_window_keeps_its_own_pulses(self):
+        time, current, phi = train([0.05, 0.14, 0.06, 0.11])
+        peaks = pulses.burst_peaks(time, current, phi, VDD, 2e-6, 6e-6)
+        self.assertEqual(len(peaks), 2)
+        self.assertAlmostEqual(peaks[-1], 0.06, delta=0.001)
+
+    def test_last_whole_pulse_is_kept(self):
+        time, current, phi = train([0.05, 0.09, 0.12])
+        self.assertAlmostEqual(pulses.burst_peaks(time, current, phi, VDD, 0.0, 10e-6)[-1], 0.12, delta=0.001)
+
+    def test_doubled_current_doubles_the_peaks(self):
+        time, current, phi = train([0.05, 0.09])
+        single = pulses.burst_peaks(time, current, phi, VDD, 0.0, 10e-6)
+        double = pulses.burst_peaks(time, 2 * current, phi, VDD, 0.0, 10e-6)
+        self.assertAlmostEqual(double[1] / single[1], 2.0, places=6)
+
+    def test_no_pulse_in_the_window_fails(self):
+        time, current, phi = train([0.05, 0.09])
+        with self.assertRaises(MeasurementError):
+            pulses.burst_peaks(time, current, phi, VDD, 5e-6, 6e-6)
+
+    def test_garbled_input_fails(self):
+        time, current, phi = train([0.05, 0.09])
+        with self.assertRaises(MeasurementError):
+            pulses.burst_peaks(time, current[:-1], phi, VDD, 0.0, 10e-6)
+
+
 class OnTimeAfterTest(unittest.TestCase):
     def test_edges_in_order(self):
         time, current, phi = train([0.05, 0.09])

@@ -2,7 +2,7 @@
 
 falbuck is a PFM buck-boost regulator macro for SKY130. It holds a 1.5 V rail for the digital core of a body-worn sensor chip at up to 1 mA, from a harvester or cell at 0.5 V to 3.0 V. The controller runs from a 2.5 V to 3.3 V storage rail (VSTOR), draws about 85 nA when the regulator rests (85.2 nA at 3.3 V in the sign-off run below), and uses the kit's 5 V devices (g5v0d10v5) throughout. The inductor, output capacitor and Schottky diodes are outside the macro.
 
-The output is valley-regulated. When the divided output falls to VREF, the feedback comparator raises EN, the control logic sets RUN, and an enable-gated oscillator starts at once with an on-time. Below 2.2 V in, the buck transmission gate and the boost switch conduct together, and the inductor resets through both diodes in the off-time, so it resets at any input. Above 2.2 V in only the buck switch pulses. The burst ends at the first on-time that finishes with EN low. The on-time is the charge time of a gate-oxide capacitor from a current VREF/R up to a tap of the same resistor, so it depends only on R and C.
+The output is valley-regulated. When the divided output falls to VREF, the feedback comparator raises EN, the control logic sets RUN, and an enable-gated oscillator starts at once with an on-time. Below 2.2 V in, the buck transmission gate and the boost switch conduct together, and the inductor resets through both diodes in the off-time, so it resets at any input. Above 2.2 V in only the buck switch pulses. The burst ends at the first on-time that finishes with EN low. The on-time is the charge time of a gate-oxide capacitor from a current VREF/R up to a tap of the same resistor, so it depends only on R and C. It follows the kit's poly sheet resistance, and it is set by its low corner, where 0.61 us lets the stage carry 1 mA from 0.5 V in. At tt it is 0.75 us, and at the top of the buck-boost range (2.2 V in) the current limit ends the on-times, at 131 to 146 mA.
 
 ```
                   VSTOR (2.5 to 3.3 V)

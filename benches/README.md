@@ -1,6 +1,6 @@
 # Benches
 
-Plain ngspice decks live here. The command benches (`iq`, `hyst`, `psrr`, `startup`, `vref`, `valley_bb`, `valley_buck`, `mode_sweep`, `start_empty`, `mode_step`, `powerup_peak` and the review runs) are in `falbuck/benches.py`, and `signoff/falbuck.toml` lists both kinds with their rows. The switching benches cap their own time step and fail on a latch change that no input explains (`doc/notes/bench-time-step.md`). The configurations in `review/` hold the runs made outside CI.
+Plain ngspice decks live here. The command benches (`iq`, `hyst`, `psrr`, `startup`, `vref`, `valley_bb`, `valley_buck`, `mode_sweep`, `start_empty`, `mode_step`, `powerup_peak` and the review runs) are in `falbuck/benches.py`, and `signoff/falbuck.toml` lists both kinds with their rows. The switching benches cap their own time step and fail on a latch change that no input explains (`doc/notes/bench-time-step.md`). The configurations in `review/` hold the runs made outside CI. Among them, `review/crossings.toml` has the load run at 0.5 V in (`charge_0p5`, with its row `output_charge_0p5`) and the burst at 2.2 V in that counts the on-times ended by the current limit (`limit_2p2`), both made by `make review-charge`.
 
 ## CPU time
 
@@ -31,6 +31,6 @@ The table gives user CPU seconds of one run at tt on the schematic netlists, bef
 
 Taking the tt figure for every corner, CI would need about 8600 s of CPU on the schematics. The rows `on_time`, `first_on_time` and the current limits now run on the short decks `osc_block_ontime` (about 10 s) and `ilim_block_limit` (about 18 s), 63 runs each.
 
-With the core extracted, every bench that simulates it is slower, and CI no longer fits 30 minutes on 8 cores. In the sign-off run on commit fea0d64 (6 cores, with two other designers' runs on the machine) `iq` took 19 s, `hyst` about 450 s, the valley runs more than 600 s each, and `fbcomp_block_edge` about 110 s a run. `mode_sweep` and `start_empty` at tt passed 25 minutes of wall time, and `powerup_peak` used more than 1,400 s of CPU. These figures were read with `ps` during the run, not with `make cpu`. The list in `signoff/pending` carries this as `ci_time`.
+With the core extracted, every bench that simulates it is slower, and CI no longer fits 30 minutes on 8 cores. In the sign-off run on commit fea0d64 (6 cores, with two other designers' runs on the machine) `iq` took 19 s, `hyst` about 450 s, the valley runs more than 600 s each, and `fbcomp_block_edge` about 110 s a run. `mode_sweep` and `start_empty` at tt passed 25 minutes of wall time, and `powerup_peak` used more than 1,400 s of CPU. These figures were read with `ps` during the run, not with `make cpu`. With the step capped at 5 ns in its bursts, `valley_bb` at fast_hot later took about 610 s of wall time (run folder's file times, four runs on the machine). The list in `signoff/pending` carries this as `ci_time`.
 
-The review runs are not part of CI. At tt `powerup_latches` took 42 s, `valley_bb_0p5` 393 s and `burst_ends` 476 s. `switch_block_ron` was not timed.
+The review runs are not part of CI. At tt `powerup_latches` took 42 s, `valley_bb_0p5` 393 s and `burst_ends` 476 s. `switch_block_ron` was not timed. `charge_0p5` took 1,030 to 1,200 s of wall time a corner, read from the run folders' file times with seven or eight runs on the machine.

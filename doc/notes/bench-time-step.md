@@ -10,6 +10,8 @@ Each switching bench (`valley_bb`, `valley_buck`, `mode_sweep`, `start_empty`, t
 
 Every switching bench also fails on a latch change that no input explains (`falbuck.benches.check_latches`), so a flip can no longer pass as a result.
 
+The valley benches and the charge bench of the crossings configuration cap the step at 5 ns inside a burst (`BURST_STEP_NS`). Once the on-time grew to 0.68 us at fast_hot, `valley_bb` and `valley_buck` stopped there on a flip of the STARTED and mode latches late in the first on-time, in a 2.2 ns step after steps of 7.7 ns, and a 0.5 V burst of the charge bench set the limit latch at 20 ns with ILIM steady. At 5 ns both valley runs at fast_hot passed with the valleys of the 20 ns runs before the change (1.4902 and 1.4912 V), in about 610 s where the 20 ns run had reached its flip at 430 s. The charge bench also caps the step at 20 ns from the start, runs Gear, and holds the output at 1.58 V through the operating point, and its 0.5 V runs have passed the comparator's trip without a flip.
+
 ## Comparison at tt
 
 Both valley benches were run at tt with the cap at 2, 20, 50 and 100 ns and with no cap inside the bursts (`make review-time-step`, configuration `review/time_step.toml`, one run each, on the schematic circuits of commit 5816d09, before the new comparator, control logic and layout were merged). The 2 ns run is the reference. The time points saved by these runs show the cap at work: the longest step while EN or RUN was above 0.3 V was 2.11 ns in both 2 ns runs and 20.7 ns in both 20 ns runs. CPU is user seconds of the whole command, trim run included, with five runs sharing the machine.
