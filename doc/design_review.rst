@@ -24,7 +24,7 @@ Findings on the plan
      - A timer charged from the bias generator to a MOS threshold spreads about 3 to 1, so the on-time could fall to 0.32 us and the stage could not carry 1 mA.
      - serious
      - The on-time is the charge of a gate-oxide capacitor from VREF/R to a tap of the same resistor string (``osc``), so only R and C spread.
-     - ``osc_block_timing`` at every corner: on-time 0.751, 0.795 and 0.676 us, first on-time 0.749, 0.810 and 0.684 us, off-time 1.487, 1.622 and 1.349 us at tt, slow_cold and fast_hot (rows ``on_time`` and ``first_on_time`` open, see 26). Load at 0.5 V in: see 26.
+     - ``osc_block_timing`` at every corner, in CI on commit 6203cc1: on-time 0.751, 0.795 and 0.676 us, first on-time 0.749, 0.810 and 0.684 us, off-time 1.487, 1.622 and 1.349 us at tt, slow_cold and fast_hot (rows ``on_time`` and ``first_on_time`` open, see 26). Load at 0.5 V in: see 26.
    * - 3
      - A precharge to 1.51 V started the valley benches inside the hysteresis window, so a wrong upper trip could pass.
      - serious
@@ -137,12 +137,12 @@ The first design was reviewed against the plan, and the plan was then read once 
      - The buck PMOS n-well floated during the on-time, up to 1.1 V below its source, and a PMOS tie driven by the same gate conducts too late and never at 0.6 V in. The schematic had no well diode.
      - serious
      - A transmission-gate tie to VINP whose NMOS half is driven by GTW, one driver stage ahead of the PMOS gate; the well rests at VSTOR between on-times; the well-to-substrate diode is in the schematic (``doc/notes/power_switches-well-tie.md``).
-     - Row ``buck_well_tie`` (``switch_block_well``, worst well voltage below VINP or LX1 over pulses at 0.5, 0.6, 1.2 and 2.5 V in): 0.106, 0.148 and 0.077 V at tt, slow_cold and fast_hot, met.
+     - Row ``buck_well_tie`` (``switch_block_well``, worst well voltage below VINP or LX1 over pulses at 0.5, 0.6, 1.2 and 2.5 V in): 0.139, 0.172 and 0.109 V at tt, slow_cold and fast_hot in CI on commit 6203cc1, with 0.8 us on-times in the stimulus, met.
    * - 14, 25
      - The first on-time after power-up, or after the input crossed 2.2 V between bursts, ran whole in the stale mode (148.7 mA at 2.5 V in), the mode latch sampled ``mode_comp`` exactly at its validity deadline, and the mode kept at a burst end rested on a 0.5 ns race.
      - moderate
      - The mode latch is buck while BIAS_OK is low, copies BUCK from RUND (RUN delayed by 0.16 to 0.25 us) until the end of the first on-time and then in off-times after PHID, and ``mode_comp`` was made faster and leaner (``doc/notes/ctrl_logic-mode-latch-gap.md``, ``mode_comp-running-current.md``). Note that the decision is taken at about 0.2 us rather than the plan's 0.3 us.
-     - Rows ``first_pulse_after_mode_step`` and ``first_pulse_after_powerup``: ``mode_step`` 80.8 mA at tt on the extracted core, met; at slow_cold and fast_hot the run stops on a RUN latch flip (open). On the schematic core 80.6, 89.4 and 73.7 mA, and ``powerup_peak`` 55.3, 56.3 and 57.5 mA at tt, slow_cold and fast_hot; on the extracted core BIAS_OK never rises at slow_cold (open, see ``startup``). Rows ``mode_decision_time`` and ``mode_comp_running_current``: decision 0.101 to 0.154 us over 20 samples at each corner, running current 1.69 to 1.94 uA, rising trip 2.160 to 2.295 V and falling trip 2.140 to 2.183 V over the same 60 samples, all met.
+     - Rows ``first_pulse_after_mode_step`` and ``first_pulse_after_powerup``: ``mode_step`` 86.3 mA at tt on the extracted core (CI on commit 6203cc1), met; at slow_cold and fast_hot the run stops on a RUN latch flip (open). On the schematic core 80.6, 89.4 and 73.7 mA, and ``powerup_peak`` 55.3, 56.3 and 57.5 mA at tt, slow_cold and fast_hot; on the extracted core BIAS_OK never rises at slow_cold (open, see ``startup``). Rows ``mode_decision_time`` and ``mode_comp_running_current``: decision 0.101 to 0.154 us over 20 samples at each corner, running current 1.69 to 1.94 uA, rising trip 2.160 to 2.295 V and falling trip 2.140 to 2.183 V over the same 60 samples, all met.
    * - 15
      - ``iq``, ``hyst`` and ``psrr`` were taken before trim, and ``hyst`` and ``psrr`` left BIAS_OK unloaded.
      - serious

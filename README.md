@@ -26,7 +26,7 @@ The output is valley-regulated. When the divided output falls to VREF, the feedb
 
 ## Results
 
-The figures below are from one run of `signoff run signoff/falbuck.toml` on commit fea0d64 (2026-12-22), with `bias_gen`, `vref`, `fb_divider` and `fb_comp` simulated as extracted from the drawn core and every other block from its schematic. CI runs the same command on a clean clone, and its verdict is the record; every row that failed in this run is on the list in `signoff/pending`. "Worst" is the worst value over the corners and mismatch samples the row runs. `signoff run signoff/reg_core.toml` gave SIGNOFF PASS: zero DRC errors and an LVS match for the four drawn cells.
+The figures below are from one run of `.ci/run` on a clean clone of commit 6203cc1 (2026-12-23), which ran `signoff run` on each configuration, with `bias_gen`, `vref`, `fb_divider` and `fb_comp` simulated as extracted from the drawn core and every other block from its schematic. CI's verdict is the record; every row that failed in this run is on the list in `signoff/pending`. "Worst" is the worst value over the corners and mismatch samples the row runs. `signoff run signoff/reg_core.toml` gave SIGNOFF PASS: zero DRC errors and an LVS match for the four drawn cells.
 
 | Row | Limit | Worst | At | Status |
 |---|---|---|---|---|
@@ -34,7 +34,7 @@ The figures below are from one run of `signoff run signoff/falbuck.toml` on comm
 | `vref_trimmed` | 1.182 to 1.218 V | 1.1868 V | fast_hot, 58 of 60 samples from 1.1868 to 1.2156 V | open: 2 samples gave no value |
 | `vref_ripple` | at most 5 mV | 7.25 mV | fast_hot, extracted core | open: the figure drifts with the solver's tolerance |
 | `startup` | at most 2 ms | 3.11 ms | tt, extracted core | open: missed at every corner |
-| `function_tt` | 1.44 to 1.56 V | no value | tt | open: the run passed its time limit |
+| `function_tt` | 1.44 to 1.56 V | no value | tt | open: latch flips in the simulator |
 | `valley_buckboost` | 1.44 to 1.56 V | 1.4902 V | fast_hot | open: latch flips in the simulator at tt and slow_cold |
 | `valley_buck` | 1.44 to 1.56 V | 1.4912 V | fast_hot | open: as `valley_buckboost` |
 | `hysteresis` | 20 to 40 mV | 30.3 to 37.0 mV | extracted core, every corner | met |
@@ -45,22 +45,24 @@ The project's own rows:
 
 | Row | Limit | Worst | Status |
 |---|---|---|---|
-| `output_charge_buckboost`, `output_charge_buck` | at least 0 mV | 1.65 mV, 25.8 mV at fast_hot | open: no value at tt and slow_cold (latch flips) |
-| `start_from_empty` | at least 20 mV | 42.4 mV at fast_hot | open: BIAS_OK never rises at slow_cold on the extracted core, and the tt run passed 30 minutes |
+| `output_charge_buckboost`, `output_charge_buck` | at least 0 mV | 2.45 mV, 32.6 mV at fast_hot | open: no value at tt and slow_cold (latch flips) |
+| `start_from_empty` | at least 20 mV | 42.9 mV at tt | open: BIAS_OK never rises at slow_cold on the extracted core |
 | `logic_sequence` | 0 of 30 checks wrong | 0 | met at every corner |
-| `buck_well_tie` | well at most 0.3 V below VINP or LX1 | 0.148 V at slow_cold | met |
-| `first_pulse_after_mode_step` | at most 100 mA | 80.8 mA at tt | open: latch flips at slow_cold and fast_hot |
-| `first_pulse_after_powerup` | at most 100 mA | no value | open: BIAS_OK never rises at slow_cold on the extracted core, and the tt and fast_hot runs passed 30 minutes |
-| `on_time`, `first_on_time` | 0.57 to 0.73 us | 0.525 to 0.820 us over 20 samples at each corner | open: mirror mismatch in `osc` |
-| `off_time` | at least 1.1 us | 1.207 us at fast_hot | met |
-| `current_limit_buckboost`, `current_limit_buck` | 112.5 to 187.5 mA | 67.6 to 254.3 mA | open: comparator mismatch in `ilim` |
+| `buck_well_tie` | well at most 0.3 V below VINP or LX1 | 0.172 V at slow_cold | met |
+| `first_pulse_after_mode_step` | at most 100 mA | 86.3 mA at tt | open: latch flips at slow_cold and fast_hot |
+| `first_pulse_after_powerup` | at most 100 mA | no value | open: BIAS_OK never rises at slow_cold on the extracted core, and the tt and fast_hot runs passed 40 minutes |
+| `on_time`, `first_on_time` | 0.57 to 0.73 us | 0.592 to 0.963 us over 20 samples at each corner | open: set by the low passives corner, so tt and slow_cold lie above the window, and mirror mismatch in `osc` |
+| `off_time` | at least 1.1 us | 1.349 us at fast_hot | met |
+| `current_limit_buckboost`, `current_limit_buck` | 112.5 to 187.5 mA | no value | open: the bench does not fit the present switch cell's ports |
 | `mode_trip_rising`, `mode_trip_falling` | 2.0 to 2.4 V | 2.160 to 2.295 V, 2.140 to 2.183 V over 60 samples | met |
-| `mode_decision_time`, `mode_comp_running_current` | at most 0.2 us, 2 uA | 0.154 us, 1.94 uA | met |
+| `mode_decision_time`, `mode_comp_running_current` | at most 0.2 us, 2 uA | 0.133 us, 1.94 uA | met |
 | `comparator_aborted_edges`, `comparator_en_fall` | 0, at most 5 ns | 0, 3.97 ns | met |
-| `comparator_offset` | within 7.5 mV at three sigma | -6.62 to +4.08 mV over 57 samples | open: 3 fast_hot samples gave no figure |
+| `comparator_offset` | within 7.5 mV at three sigma | -6.62 to +4.08 mV over 59 samples | open: 1 fast_hot sample gave no figure |
 | `comparator_en_rise`, `comparator_delay` | at most 5 ns, 35 us | 7.29 ns, 81.5 us | open: extracted comparator |
 | `vref_test_reading`, `vref_test_leakage`, `vref_test_shift` | 1 mV, 10 pA, 0.4 mV | 0.58 mV, 0.83 pA, 0.029 mV | met |
 | start-up rows (`startup_overshoot`, `start_from_zero_state` and the others) | | | open on the extracted core, met on the schematic |
+
+Outside CI, the row `output_charge_0p5` of `review/crossings.toml` (`make review-charge`, 0.5 V in, 1 mA) gives at least 66.0 uA of net charging current, at ss with low passives, 2.5 V and 0 C, and more at the other seven corners, on the nominal sample only.
 
 The design review, with a line for each finding and its covering run, is in `doc/design_review.rst`, the CPU time of each bench in `benches/README.md`, and the time-step study behind the switching benches in `doc/notes/bench-time-step.md`.
 

@@ -10,7 +10,7 @@ Each switching bench (`valley_bb`, `valley_buck`, `mode_sweep`, `start_empty`, t
 
 Every switching bench also fails on a latch change that no input explains (`falbuck.benches.check_latches`), so a flip can no longer pass as a result.
 
-The valley benches and the charge bench of the crossings configuration cap the step at 5 ns inside a burst (`BURST_STEP_NS`). Once the on-time grew to 0.68 us at fast_hot, `valley_bb` and `valley_buck` stopped there on a flip of the STARTED and mode latches late in the first on-time, in a 2.2 ns step after steps of 7.7 ns, and a 0.5 V burst of the charge bench set the limit latch at 20 ns with ILIM steady. At 5 ns both valley runs at fast_hot passed with the valleys of the 20 ns runs before the change (1.4902 and 1.4912 V), in about 610 s where the 20 ns run had reached its flip at 430 s. The charge bench also caps the step at 20 ns from the start, runs Gear, and holds the output at 1.58 V through the operating point, and its 0.5 V runs have passed the comparator's trip without a flip.
+The valley benches and the charge bench of the crossings configuration cap the step at 5 ns inside a burst (`BURST_STEP_NS`). Once the on-time grew to 0.68 us at fast_hot, `valley_bb` and `valley_buck` stopped there on a flip of the STARTED and mode latches late in the first on-time, in a 2.2 ns step after steps of 7.7 ns, and a 0.5 V burst of the charge bench set the limit latch at 20 ns with ILIM steady. At 5 ns both valley runs at fast_hot passed with the valleys of the 20 ns runs before the change (1.4902 and 1.4912 V), in about 610 s where the 20 ns run had reached its flip at 430 s. The charge bench also caps the step at 20 ns from the start, runs Gear, and holds the output at 1.58 V through the operating point. At ss_low_rc its 5 ns figure (+66.0 uA) agrees with a 2 ns run (+64.9 uA, `charge_0p5_step2`), with on-times equal to 0.01 ns.
 
 ## Comparison at tt
 

@@ -27,7 +27,7 @@ No kit device cancels the sheet resistance term. Every resistor moves with the s
 
 ## Fix
 
-The four string units are now 0.69 um wide at the same resistance (L = 284 um), which halves the width-bias term, and the timing capacitors MC1, MC2 and MC3 are 1.17 times wider, so the period stays three on-times. The row `output_charge_0p5` of `review/crossings.toml` (bench `charge_0p5`, `make review-charge`) holds the case: at 0.5 V in under 1 mA it fits the slope of the output before each on-time of a burst. On the cell before this change (commit 18e3405) the same bench, with a 40-pulse window, gave -84.8 uA at ss_low_rc and an on-time of 0.523 us. Now it gives:
+The four string units are now 0.69 um wide at the same resistance (L = 284 um), which halves the width-bias term, and the timing capacitors MC1, MC2 and MC3 are 1.17 times wider, so the period stays three on-times. The row `output_charge_0p5` of `review/crossings.toml` (bench `charge_0p5`, `make review-charge`) holds the case: at 0.5 V in under 1 mA it fits the slope of the output before each on-time of a burst. On the cell before this change (commit bc2950c) the same bench, with a 40-pulse window, gave -84.8 uA at ss_low_rc and an on-time of 0.523 us. Now it gives:
 
 | Corner | On-time (us) | Net current into the output (uA) |
 |---|---|---|
@@ -40,7 +40,7 @@ The four string units are now 0.69 um wide at the same resistance (L = 284 um), 
 | ss, low R, 2.5 V, 0 C | 0.612 | 66.0 |
 | ff, high R, 3.3 V, 70 C | 0.897 | 589.9 |
 
-These are nominal samples. The on-time spreads 8 % sigma under mismatch (`on_time`), and a sample 8 % short at ss_low_rc would again fall short of the load, so the case is met at nominal only.
+At ss_low_rc the same run with the burst step capped at 2 ns (`charge_0p5_step2`) gives +64.9 uA and the same on-time, against +66.0 uA at the bench's 5 ns. These are nominal samples. The on-time spreads 8 % sigma under mismatch (`on_time`), and a sample 8 % short at ss_low_rc would again fall short of the load, so the case is met at nominal only.
 
 Attempts:
 
@@ -50,4 +50,4 @@ Attempts:
 
 ## What it costs
 
-The on-time is now 0.75 us at tt and up to 0.90 us at the high passives crossing. The project's `on_time` and `first_on_time` rows keep their 0.57 to 0.73 us window, which the design no longer meets at tt and slow_cold (listed in `signoff/pending`). At 2.2 V in, the top of the buck-boost range, the current limit now ends every on-time of a burst under 1 mA: 22 of 22 at tt (peak 146 mA), 22 of 22 at slow_cold (140 mA) and 25 of 25 at the high passives crossing (131 mA) (`limit_2p2`, `make review-charge`). The limit is there to end the on-time early, and it trips at 131 to 146 mA at these corners, but near the mode trip it now sets the pulse rather than the oscillator.
+The on-time is now 0.75 us at tt and up to 0.90 us at the high passives crossing. The project's `on_time` and `first_on_time` rows keep their 0.57 to 0.73 us window, which the design no longer meets at tt and slow_cold (listed in `signoff/pending`). At 2.2 V in, the top of the buck-boost range, the current limit now ends every on-time of a burst under 1 mA: 22 of 22 at tt (peak 146 mA), 22 of 22 at slow_cold (140 mA) and 25 of 25 at the high passives crossing (131 mA) (`limit_2p2`, `make review-charge`). On the cell before the change it ended none at tt and slow_cold, where the pulses peaked at 132 and 139 mA. The limit is there to end the on-time early, and it trips at 131 to 146 mA at these corners, but near the mode trip it now sets the pulse rather than the oscillator.
