@@ -72,7 +72,7 @@ review-regulation: netlists
 	$(SIM) regulation_bb --corner fast_hot --out build/review/regulation_bb 2>&1 | tee build/review/regulation_bb.log
 	$(SIM) regulation_buck --corner fast_hot --out build/review/regulation_buck 2>&1 | tee build/review/regulation_buck.log
 
-# Each block's shortest bench at the four crossings of review/crossings.toml. A failing run is a
+# Each block's shortest bench at the five crossings of review/crossings.toml. A failing run is a
 # result of the review, so make goes on and the log keeps it.
 CROSSINGS := ss_2v5_0c,ff_2v5_70c,ff_2v5_low_rc,ss_low_rc,ff_high_rc
 CROSSING_BENCHES := vref_block_iq vref_block_trim fbdiv_block_ratio fbcomp_block_hyst osc_block_ontime \
